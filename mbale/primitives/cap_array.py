@@ -25,11 +25,14 @@ RING_BAND = 2000      # met4 band that ties the dummies
 
 @dataclasses.dataclass
 class Array:
-    """The drawn array: its cell, pin boxes {net: (metal, box)}, and the grid places of each unit's halves."""
+    """The drawn array: its cell, pin boxes {net: (metal, box)}, the grid places and capm boxes of each unit's
+    halves, and the capm boxes of the dummies."""
 
     cell: db.Cell
     pins: dict
     places: dict
+    halves: dict
+    dummies: list
     unit_farads: float = 0.0
 
 
@@ -107,9 +110,10 @@ def draw(layout, name, units, rows, columns, side, row_gap=1.3, via_pitch=2.0, r
     # Active halves
     active = {(row + ringed, column + ringed): unit for unit, pair in places.items() for row, column in pair}
     cut = rule_nm("via2.1a")
-    routes = {}
+    routes, halves = {}, {}
     for (grid_row, grid_column), unit in sorted(active.items()):
         box = place(grid_row, grid_column)
+        halves.setdefault(unit, []).append(box)
         row = grid_row - ringed
         middle = centre(box).y
         inner = channel_side(box, grid_column, CUT_INSET)
@@ -129,8 +133,10 @@ def draw(layout, name, units, rows, columns, side, row_gap=1.3, via_pitch=2.0, r
 
     # Dummy ring with both plates on VSS
     dummies = [(r, c) for r in range(grid_rows) for c in range(grid_columns) if (r, c) not in active]
+    dummy_boxes = []
     for grid_row, grid_column in dummies:
         box = place(grid_row, grid_column)
+        dummy_boxes.append(box)
         inner = channel_side(box, grid_column, CUT_INSET)
         outer = channel_side(box, grid_column, CUT_INSET + cut)
         edge = channel_side(box, grid_column, EXTENSION - 50)
@@ -178,4 +184,4 @@ def draw(layout, name, units, rows, columns, side, row_gap=1.3, via_pitch=2.0, r
     # Port labels on metal in the top cell
     for net, (metal, box) in pins.items():
         cell.shapes(layout.layer(*LABELS[metal])).insert(db.Text(net, db.Trans(centre(box))))
-    return Array(cell, pins, places)
+    return Array(cell, pins, places, halves, dummy_boxes)

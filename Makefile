@@ -1,0 +1,41 @@
+# MBALE build and sign-off
+
+PYTHON ?= python3
+CONFIGS := signoff/dac1.toml
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
+.PHONY: all gds lock signoff coupling charges test clean
+
+all: gds signoff
+
+gds:
+	$(PYTHON) -m mbale.build build/gds
+
+# Copy the locked specification while designing; CI never runs this
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+signoff: gds
+	@for config in $(CONFIGS); do \
+		start=$$(date +%s); \
+		signoff run $$config; status=$$?; \
+		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
+	$(MAKE) --no-print-directory coupling
+
+# Coupling of each DAC1 unit to VTOP in the netlist that signoff extracted
+coupling:
+	$(PYTHON) -m mbale.checks.coupling build/signoff/dac1/netlists/dac1_array.spice --limit 1.0
+
+# Unit charges of the DAC1 array at every corner, for the datasheet
+charges: gds
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/dac1.toml array_charge --corner $$corner | head -n 1 || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

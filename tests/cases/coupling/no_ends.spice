@@ -1,0 +1,4 @@
+* netlist cut short before .ends
+.subckt no_ends VTOP BOT0 BOT1
+Cw0 BOT0 VTOP 10f
+Cw1 BOT1 VTOP 10f

@@ -1,0 +1,74 @@
+# MBALE
+
+MBALE is a Python library that draws SKY130 analog layout with `klayout.db`: common-centroid `cap_mim_m3_1` arrays with dummy rings, matched MOS pairs, current mirrors, `res_xhigh_po` strings and guard rings. Each primitive is a function that draws into a `klayout.db.Layout` and returns the cell with its pin boxes, and refuses an illegal size before it draws anything.
+
+The first release builds the feedback path of the 2+1 incremental ADC of "A 2+1 Multi-Bit Incremental Architecture Using Smart-DEM Algorithm": the 13-level DAC1 with its switch array, the 5-level DAC2 and the threshold ladder of the 3-bit quantizer. Every layout is written by Python from source, extracted by Magic, checked with the kit's DRC deck and against a hand-written schematic in netgen LVS, and held to the specification after extraction.
+
+## What is built
+
+| Cell or module | What it is | Status |
+|---|---|---|
+| `mbale.theory` | equations (5) to (8) of the paper, the kT/C budget with DAC1's noise, and the unit size | built; see `doc/sizing.md` |
+| `dac1_array` | 12 units of 1.77 pF, each two half-units of 20.895 µm square, in a 6 × 4 common-centroid core inside a dummy ring | DRC, LVS and extraction clean; see `doc/dac1_array.md` |
+| `dac1` | the array with its switch array, top-plate switches and guard ring | not built yet |
+| DAC2, threshold ladder, primitive test cells | | not built yet |
+
+`signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
+
+## Installing
+
+You need the tools that the project drives, all of which must be on your `PATH`:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
+| Magic, netgen, KLayout | extraction, LVS and DRC, called by `signoff` |
+| ngspice | the benches, called by `signoff` |
+| Python 3.10 or newer with `klayout` and `numpy` | drawing and the study |
+| `pytest` | the tests |
+| GNU make | the targets below |
+
+The SKY130 kit must be installed with `PDK_ROOT` pointing at it. Install the Python packages with
+
+```
+python3 -m pip install klayout numpy pytest
+```
+
+`signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make` | builds every GDS into `build/gds` and runs `signoff run` on every configuration, then the coupling check |
+| `make test` | the tests |
+| `make gds` | only the layouts |
+| `make signoff` | the layouts, then `signoff run` on every configuration, each with its duration, then `make coupling` |
+| `make coupling` | each DAC1 unit's extracted coupling to VTOP, which must lie within ±1.0 fF of the mean |
+| `make charges` | the unit charges of the extracted DAC1 array at every corner |
+| `make lock` | copies the locked specification from `../shared/lock` while you design; CI never runs it |
+
+To draw a cell in your own script:
+
+```python
+import klayout.db as db
+from mbale.primitives import cap_array
+
+layout = db.Layout()
+layout.dbu = 0.001
+array = cap_array.draw(layout, "my_array", units=4, rows=2, columns=4, side=10.0)
+layout.write("my_array.gds")
+print(array.pins)
+```
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `mbale/` | the library: `tech`, `devices`, `primitives`, `blocks`, `theory`, `checks` |
+| `schematic/` | hand-written SPICE of each block |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | configurations, the locked limits and the pending list |
+| `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
+| `doc/` | datasheets, the sizing study and the design review |
+| `.ci/run` | the CI entry, which installs what it uses, runs `make test` and `make signoff` and prints `signoff/pending` |
