@@ -30,8 +30,10 @@ coupling:
 
 # Unit charges of the DAC1 array at every corner, for the datasheet
 charges: gds
+	@mkdir -p build/charges
 	@for corner in $(CORNERS); do \
-		signoff sim signoff/dac1.toml array_charge --corner $$corner | head -n 1 || exit 1; \
+		signoff sim signoff/dac1.toml array_charge --corner $$corner > build/charges/$$corner.txt || { cat build/charges/$$corner.txt; exit 1; }; \
+		head -n 1 build/charges/$$corner.txt; \
 	done
 
 test:

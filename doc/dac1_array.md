@@ -64,7 +64,11 @@ The mean is 77.389 fF and the worst unit lies 0.317 fF from it, within the ±1.0
 | ss_hot, ss_cold | high | 2070.2 (unit 0) | 2070.8 (unit 8) | 2070.6 | 0.0153 % |
 | ff_cold, ff_hot | low | 1639.6 (unit 0) | 1640.1 (unit 8) | 1639.9 | 0.0194 % |
 
-These are charges of the array alone, with ideal drivers and no mismatch. The specification's `unit_ratio_error` row is judged later on the `dac1` top cell with its switches, by the `units` bench, and is still listed in `signoff/pending`.
+These are charges of the array alone, with ideal drivers and no mismatch.
+
+With the kit's mismatch, `signoff sim signoff/dac1.toml array_charge --corner tt --samples 30` gave a worst ratio error between 0.0172 % and 0.0450 % over the 30 fixed-seed samples, and a standard deviation of each unit's charge between 0.24 fC and 0.30 fC. The kit's MIM mismatch of 0.47 %·µm over the 886 µm² of a unit's two halves predicts 0.0158 %, or 0.29 fC.
+
+These figures are for the array alone. The specification's `unit_ratio_error` row is judged later on the `dac1` top cell with its switches, by the `units` bench, and is still listed in `signoff/pending`.
 
 ## Hand check of one unit
 
