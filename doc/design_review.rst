@@ -1,17 +1,17 @@
 Design review
 =============
 
-The plan of the first release was reviewed before any layout was drawn, and
-again later from the plan and the specification alone. This table keeps each
-fault that the reviews showed, what was changed, and the test or signoff run
-that covers it. Where the covering part is not built yet, the entry names that
+Two design reviews worked concrete cases through the plan of the first
+release: one before any layout was drawn, and a second later from the plan and
+the specification alone. This table keeps each fault that they showed, what
+was changed, and the test or signoff run that covers it. Where the covering part is not built yet, the entry names that
 part, and its row stays in ``signoff/pending`` until it runs.
 
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 28 26
 
-   * - #
+   * - No.
      - Failing case
      - Severity
      - Fix, or the reason for none

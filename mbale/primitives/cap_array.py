@@ -68,7 +68,7 @@ def draw(layout, name, units, rows, columns, side, row_gap=1.3, via_pitch=2.0, r
     if gap + MARGIN < rule_nm("capm.11"):
         raise LayoutError(f"a row gap of {row_gap} um puts a plate within capm.11 of the next capm")
 
-    # Cells of both orientations
+    # One half-unit, mirrored for the right half
     half_left = mim.draw(layout, f"{name}_half", side, side, (EXTENSION / 1000, MARGIN / 1000, MARGIN / 1000, MARGIN / 1000), via_pitch)
     size = half_left.capm.width()
     plate_width, plate_height = half_left.plate.width(), half_left.plate.height()
