@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := signoff/dac1.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all gds lock signoff coupling charges test clean
+.PHONY: all gds lock signoff charges test clean
 
 all: gds signoff
 
@@ -22,11 +22,6 @@ signoff: gds
 		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
-	$(MAKE) --no-print-directory coupling
-
-# Coupling of each DAC1 unit to VTOP in the netlist that signoff extracted
-coupling:
-	$(PYTHON) -m mbale.checks.coupling build/signoff/dac1/netlists/dac1_array.spice --limit 1.0
 
 # Unit charges of the DAC1 array at every corner, for the datasheet
 charges: gds

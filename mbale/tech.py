@@ -23,33 +23,20 @@ LABELS = {
     "met5": (72, 5),
 }
 
-# Rules in um, each under the kit's rule name
+# Rules in um that the drawing uses, each under the kit's rule name
 RULES = {
-    "m2.1": 0.14,        # met2 width
-    "m2.2": 0.14,        # met2 spacing
     "via2.1a": 0.20,     # via2 size, exact
     "via2.2": 0.20,      # via2 spacing
-    "via2.4": 0.04,      # met2 enclosure of via2
-    "via2.5": 0.085,     # met3 enclosure of via2 on two adjacent edges
-    "m3.1": 0.30,        # met3 width
-    "m3.2": 0.30,        # met3 spacing
-    "m3.4": 0.065,       # met3 enclosure of via2
+    "via2.4a": 0.085,    # met2 enclosure of via2 on one of two adjacent sides
     "via3.1": 0.20,      # via3 size, exact
     "via3.2": 0.20,      # via3 spacing
-    "via3.4": 0.06,      # met3 enclosure of via3
-    "via3.5": 0.09,      # met3 enclosure of via3 on two adjacent edges
-    "m4.1": 0.30,        # met4 width
-    "m4.2": 0.30,        # met4 spacing
     "m4.3": 0.065,       # met4 enclosure of via3
     "via4.1": 0.80,      # via4 size, exact
     "via4.2": 0.80,      # via4 spacing
     "via4.4": 0.19,      # met4 enclosure of via4
     "m5.1": 1.60,        # met5 width
     "m5.2": 1.60,        # met5 spacing
-    "m5.3": 0.31,        # met5 enclosure of via4
     "capm.1": 1.0,       # capm width
-    "capm.2a": 0.84,     # capm spacing
-    "capm.2b": 1.2,      # spacing of bottom plates, each capm grown by capm.3
     "capm.3": 0.14,      # met3 enclosure of capm
     "capm.4": 0.14,      # capm enclosure of via3
     "capm.5": 0.14,      # capm spacing to via3 outside it
@@ -82,14 +69,30 @@ def at_least(microns, rule, what):
         raise LayoutError(f"{what} of {microns} um is below the kit's minimum of {RULES[rule]} um ({rule})")
 
 
-# cap_mim_m3_1 at the typical corner, from the kit's models: C = CA (w + DW)(l + DW)
-MIM_CA = 2e-15        # F/um2
-MIM_DW = 0.15         # um
+# cap_mim_m3_1 in the kit's continuous models, C = Ca (w + dw)(l + dw), as (Ca in F/um2, dw in um)
+MIM_CORNERS = {
+    "low": (1.78e-15, 0.055),
+    "typical": (2.0e-15, 0.15),
+    "high": (2.23e-15, 0.245),
+}
 
 
-def mim_side(farads):
-    """Least capm side in um, on the grid, of a square capacitor of at least this value."""
+def mim_farads(width, length, corner="typical"):
+    """Capacitance of one cap_mim_m3_1 of width x length um at a capacitor corner."""
+    if corner not in MIM_CORNERS:
+        raise LayoutError(f"no capacitor corner {corner!r}, only {', '.join(MIM_CORNERS)}")
+    area_farads, delta = MIM_CORNERS[corner]
+    return area_farads * (width + delta) * (length + delta)
+
+
+def mim_side(farads, corner="low"):
+    """Least capm side in um, on the grid, of a square capacitor of at least this value at the corner.
+
+    The default is the low-capacitance corner, so the value holds at every corner."""
     if isinstance(farads, bool) or not isinstance(farads, (int, float)) or not farads > 0 or not math.isfinite(farads):
         raise LayoutError(f"a capacitance must be a positive number of farads, not {farads!r}")
-    side = math.sqrt(farads / MIM_CA) - MIM_DW
+    if corner not in MIM_CORNERS:
+        raise LayoutError(f"no capacitor corner {corner!r}, only {', '.join(MIM_CORNERS)}")
+    area_farads, delta = MIM_CORNERS[corner]
+    side = math.sqrt(farads / area_farads) - delta
     return math.ceil(round(side * 1000, 6) / GRID_NM) * GRID_NM / 1000

@@ -35,10 +35,24 @@ def test_grid_refuses_garbled(value):
 
 
 def test_mim_side_hand_value():
-    # (21.045 um)^2 * 2 fF/um2 = 885.8 fF, so 885.8 fF needs 21.045 - 0.15 = 20.895 um
-    assert tech.mim_side(885.78e-15) == pytest.approx(20.895)
-    assert tech.mim_side(2e-15 * (20.895 + 0.15) ** 2) == pytest.approx(20.895)
-    assert tech.mim_side(2e-15 * (20.895 + 0.15) ** 2 * 1.0001) == pytest.approx(20.9)
+    # At the low corner (21.045 - 0.15 + 0.055 um)^2 * 1.78 fF/um2 = 781.5 fF needs 20.895 + 0.095 um
+    assert tech.mim_side(1.78e-15 * (20.895 + 0.055) ** 2) == pytest.approx(20.895)
+    assert tech.mim_side(1.78e-15 * (20.895 + 0.055) ** 2 * 1.0001) == pytest.approx(20.9)
+
+    # 885.78 fF is 20.895 um at the typical corner, as 2.0 fF/um2 * (20.895 + 0.15 um)^2
+    assert tech.mim_side(885.78e-15, "typical") == pytest.approx(20.895)
+    assert tech.mim_side(2e-15 * (20.895 + 0.15) ** 2 * 1.0001, "typical") == pytest.approx(20.9)
+
+
+def test_mim_farads_at_three_corners():
+    # 22.25 um square: 1.78 * 22.305^2, 2.0 * 22.4^2 and 2.23 * 22.495^2 fF
+    assert tech.mim_farads(22.25, 22.25, "low") == pytest.approx(885.573e-15, rel=1e-5)
+    assert tech.mim_farads(22.25, 22.25) == pytest.approx(1003.52e-15, rel=1e-5)
+    assert tech.mim_farads(22.25, 22.25, "high") == pytest.approx(1128.44e-15, rel=1e-5)
+    with pytest.raises(tech.LayoutError, match="corner"):
+        tech.mim_farads(22.25, 22.25, "nokit")
+    with pytest.raises(tech.LayoutError, match="corner"):
+        tech.mim_side(1e-12, "slow")
 
 
 @pytest.mark.parametrize("value", [0, -1e-12, "1p", None, float("nan")])
@@ -117,7 +131,22 @@ def test_array_refuses_before_drawing():
         cap_array.draw(layout, "odd", 12, 4, 5, 20.0)
     with pytest.raises(tech.LayoutError, match="capm.11"):
         cap_array.draw(layout, "tight", 12, 4, 6, 20.0, row_gap=1.135)
+    with pytest.raises(tech.LayoutError, match="m5.2"):
+        cap_array.draw(layout, "close", 12, 4, 6, 20.0, row_gap=1.195)
     assert layout.cells() == 0
+    cap_array.draw(layout, "closest", 12, 4, 6, 20.0, row_gap=1.2)
+
+
+def test_array_smallest_side():
+    # Four via4 of 0.8 um at 0.8 um with via4.4 need 2.78 um; the 6 um strap needs 6 um
+    assert cap_array.least_side() == 6000
+    layout = fresh()
+    for side, words in ((1.0, "via4.4"), (2.0, "via4.4"), (2.775, "via4.4"), (2.78, "strap"), (3.0, "strap"), (5.995, "strap")):
+        with pytest.raises(tech.LayoutError, match=words):
+            cap_array.draw(layout, f"small_{side}", 4, 2, 4, side)
+    assert layout.cells() == 0
+    drawn = cap_array.draw(layout, "smallest", 4, 2, 4, 6.0)
+    assert {(box.width(), box.height()) for pair in drawn.halves.values() for box in pair} == {(6000, 6000)}
 
 
 # The DAC1 array
@@ -130,11 +159,15 @@ def array():
     del layout
 
 
-def test_dac1_unit_is_about_1p8(array):
-    assert array.unit_farads == pytest.approx(1.771e-12, rel=1e-3)
+def test_dac1_unit_holds_at_the_low_corner(array):
+    # Cs/8 = 14.17 pF / 8, and 2 * 1.78 fF/um2 * (22.25 + 0.055 um)^2 = 1.7711 pF just above it
+    assert array.unit_farads == pytest.approx(1.7709e-12, rel=1e-4)
     side = array.halves[0][0].width() / 1000
-    assert side == pytest.approx(20.895)
-    assert 2 * tech.MIM_CA * (side + tech.MIM_DW) ** 2 >= array.unit_farads
+    assert side == pytest.approx(22.25)
+    assert 2 * tech.mim_farads(side, side, "low") >= array.unit_farads
+    assert 2 * tech.mim_farads(side - 0.005, side - 0.005, "low") < array.unit_farads
+    assert 2 * tech.mim_farads(side, side) == pytest.approx(2.0070e-12, rel=1e-4)
+    assert 2 * tech.mim_farads(side, side, "high") == pytest.approx(2.2569e-12, rel=1e-4)
 
 
 def test_dac1_centroids_at_the_centre(array):
@@ -150,7 +183,7 @@ def test_dac1_centroids_at_the_centre(array):
 def test_dac1_ring_is_full(array):
     boxes = [box for pair in array.halves.values() for box in pair] + array.dummies
     assert len(array.dummies) == 8 * 6 - 24
-    assert {(box.width(), box.height()) for box in boxes} == {(20895, 20895)}
+    assert {(box.width(), box.height()) for box in boxes} == {(22250, 22250)}
     columns = sorted({box.left for box in boxes})
     rows = sorted({box.bottom for box in boxes})
     assert (len(columns), len(rows)) == (8, 6)
@@ -177,3 +210,35 @@ def test_dac1_routes_stay_clear_of_vtop(array):
     assert not routes.is_empty()
     assert (routes & region("met5")).is_empty()
     assert (routes & top_plates).is_empty()
+
+
+def slot_metal(array, box, mirrored):
+    """met4, via4 and met5 inside one capm, moved to the origin and unmirrored, as sorted polygon text."""
+    layout = array.cell.layout()
+    found = []
+    for name in ("met4", "via4", "met5"):
+        region = db.Region(array.cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))) & db.Region(box)
+        region.transform(db.Trans(-box.left, -box.bottom))
+        if mirrored:
+            region.transform(db.Trans(db.Trans.M90, box.width(), 0))
+        found.append(sorted(str(polygon) for polygon in region.merged().each()))
+    return found
+
+
+def test_dac1_every_slot_has_the_same_metal_above_its_capm(array):
+    boxes = [box for pair in array.halves.values() for box in pair] + array.dummies
+    middle = sum((box for box in boxes), db.Box()).center().x
+    first = slot_metal(array, boxes[0], boxes[0].center().x > middle)
+    assert all(first), "a slot with no met4, via4 or met5"
+    for box in boxes[1:]:
+        assert slot_metal(array, box, box.center().x > middle) == first, box
+
+
+def test_dac1_no_vtop_over_a_dummy(array):
+    layout = array.cell.layout()
+    metal5 = db.Region(array.cell.begin_shapes_rec(layout.layer(*tech.LAYERS["met5"]))).merged()
+    vtop = metal5.interacting(db.Region(array.pins["VTOP"][1]))
+    assert not vtop.is_empty()
+    assert (vtop & db.Region(array.dummies)).is_empty()
+    tiles = metal5.interacting(db.Region(array.dummies))
+    assert tiles.count() == len(array.dummies)

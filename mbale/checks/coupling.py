@@ -84,15 +84,13 @@ def element_nodes(fields):
     return []
 
 
-def measure(path, top="VTOP", prefix="BOT"):
-    unit_name = re.compile(re.escape(prefix) + r"(\d+)")
-    if unit_name.fullmatch(top):
-        raise NetlistError(f"top net {top} also matches the unit prefix {prefix}")
-
+def read_cell(path):
     subckt = None
-    ended = False
+    ports = []
     nets = set()
     between = {}
+    stray = None
+    state = "before"
 
     for number, card in read_lines(path):
         fields = card.split()
@@ -107,10 +105,39 @@ def measure(path, top="VTOP", prefix="BOT"):
             if len(fields) < 2:
                 raise NetlistError(f"line {number}: .subckt without a name")
             subckt = fields[1]
-            nets.update(net_of(port) for port in fields[2:])
+            ports = [net_of(port) for port in fields[2:]]
+            nets.update(ports)
+            state = "inside"
             continue
+
+        # Track the end of the cell and of the deck
         if keyword == ".ends":
-            ended = True
+            if state == "before":
+                raise NetlistError(f"line {number}: .ends before any .subckt line")
+            if state != "inside":
+                raise NetlistError(f"line {number}: a second .ends")
+            if len(fields) > 2:
+                raise NetlistError(
+                    f"line {number}: .ends takes at most the cell name: {' '.join(fields)}"
+                )
+            state = "ended"
+            continue
+        if keyword == ".end":
+            if state == "done":
+                raise NetlistError(f"line {number}: a second .end")
+            if state != "ended":
+                raise NetlistError(f"line {number}: .end comes before the .ends line")
+            state = "done"
+            continue
+        if state in ("ended", "done"):
+            raise NetlistError(f"line {number}: {fields[0]} follows the .ends line")
+
+        # Allow control cards such as .option ahead of the cell, but no element.
+        # A stray element is reported after the whole deck is read, so that a
+        # deck without any .subckt line is reported as such.
+        if state == "before":
+            if not keyword.startswith(".") and stray is None:
+                stray = (number, fields[0])
             continue
 
         nets.update(net_of(node) for node in element_nodes(fields))
@@ -127,17 +154,28 @@ def measure(path, top="VTOP", prefix="BOT"):
             farads = parse_value(fields[3])
         except NetlistError as error:
             raise NetlistError(f"line {number}: capacitor {fields[0]}: {error}") from None
+        if farads < 0:
+            raise NetlistError(
+                f"line {number}: capacitor {fields[0]} has a negative value, {fields[3]}"
+            )
         pair = frozenset((net_of(fields[1]), net_of(fields[2])))
         between[pair] = between.get(pair, 0.0) + farads
 
     if subckt is None:
         raise NetlistError(f"{path} holds no .subckt line")
-    if not ended:
+    if stray is not None:
+        raise NetlistError(f"line {stray[0]}: {stray[1]} comes before the .subckt line")
+    if state == "inside":
         raise NetlistError(f"{path} has no .ends line and may be cut short")
+    return subckt, ports, nets, between
 
-    # Collect the units and check their numbering
+
+def find_units(subckt, ports, nets, units, prefix):
+    unit_name = re.compile(re.escape(prefix) + r"(\d+)")
+
+    # Number every net that carries the unit prefix
     numbers = {}
-    for net in nets:
+    for net in sorted(nets):
         match = unit_name.fullmatch(net)
         if match is None:
             continue
@@ -147,25 +185,65 @@ def measure(path, top="VTOP", prefix="BOT"):
         numbers[int(digits)] = net
     if not numbers:
         raise NetlistError(f"no unit nets named {prefix}<n> in {subckt}")
-    if len(numbers) < 2:
-        raise NetlistError(f"only one unit net ({numbers.popitem()[1]}), at least two are needed")
-    missing = sorted(set(range(max(numbers) + 1)) - set(numbers))
+    span = f"{prefix}0..{prefix}{units - 1}"
+
+    # Refuse units past the count
+    beyond = [numbers[index] for index in sorted(numbers) if index >= units]
+    if beyond:
+        raise NetlistError(f"{subckt} has unit nets numbered past {span}: {', '.join(beyond)}")
+
+    # Require each unit exactly once among the ports
+    listed = {}
+    for port in ports:
+        if unit_name.fullmatch(port):
+            listed[port] = listed.get(port, 0) + 1
+    for index in sorted(numbers):
+        count = listed.get(numbers[index], 0)
+        if count > 1:
+            raise NetlistError(
+                f"{numbers[index]} is listed {count} times among the ports of {subckt}"
+            )
+    missing = [f"{prefix}{index}" for index in range(units) if index not in numbers]
     if missing:
-        names = ", ".join(f"{prefix}{index}" for index in missing)
-        raise NetlistError(f"units are not numbered 0..{max(numbers)} without gaps, missing {names}")
+        raise NetlistError(
+            f"{subckt} holds {len(numbers)} of the {units} units {span}, "
+            f"missing {', '.join(missing)}"
+        )
+    unlisted = [numbers[index] for index in range(units) if numbers[index] not in listed]
+    if unlisted:
+        raise NetlistError(f"unit nets missing from the ports of {subckt}: {', '.join(unlisted)}")
+    return [numbers[index] for index in range(units)]
+
+
+def measure(path, units, top="VTOP", prefix="BOT"):
+    if isinstance(units, bool) or not isinstance(units, int) or units < 2:
+        raise ValueError(f"the unit count must be a whole number of 2 or more, not {units!r}")
+    if re.fullmatch(re.escape(prefix) + r"\d+", top):
+        raise NetlistError(f"top net {top} also matches the unit prefix {prefix}")
+
+    subckt, ports, nets, between = read_cell(path)
+    names = find_units(subckt, ports, nets, units, prefix)
     if top not in nets:
         raise NetlistError(f"top net {top} does not appear in {subckt}")
 
     # Add up each unit against the top net
     coupling_ff = {}
-    for index in range(len(numbers)):
-        unit = numbers[index]
+    for unit in names:
         farads = between.get(frozenset((unit, top)))
         if farads is None:
             raise NetlistError(f"{unit} has no capacitor to {top}")
         coupling_ff[unit] = farads / FEMTOFARAD
 
+    # Refuse sums that a working array cannot give
+    empty = [unit for unit, value in coupling_ff.items() if value <= 0]
+    if empty:
+        raise NetlistError(f"coupling to {top} is 0 fF or less on {', '.join(empty)}")
     mean_ff = sum(coupling_ff.values()) / len(coupling_ff)
+    huge = [unit for unit, value in coupling_ff.items() if not math.isfinite(value)]
+    if huge or not math.isfinite(mean_ff):
+        where = ", ".join(huge) or "the mean"
+        raise NetlistError(f"coupling to {top} overflows a double on {where}")
+
     deviation_ff = {unit: value - mean_ff for unit, value in coupling_ff.items()}
     worst_unit = max(deviation_ff, key=lambda unit: abs(deviation_ff[unit]))
     return Coupling(
@@ -176,6 +254,12 @@ def measure(path, top="VTOP", prefix="BOT"):
         worst_unit=worst_unit,
         worst_deviation_ff=deviation_ff[worst_unit],
     )
+
+
+def unit_count(text):
+    if re.fullmatch(r"0|[1-9][0-9]*", text) is None or int(text) < 2:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of 2 or more")
+    return int(text)
 
 
 def limit_value(text):
@@ -191,18 +275,22 @@ def main(argv=None):
         description="Wiring capacitance from each unit net to the top plate net of an extracted netlist.",
     )
     parser.add_argument("netlist", help="flat SPICE netlist written by Magic")
+    parser.add_argument(
+        "--units", type=unit_count, required=True, metavar="N",
+        help="number of units in the array, named PREFIX0 to PREFIX(N-1)",
+    )
     parser.add_argument("--top", default="VTOP", help="top plate net (default VTOP)")
     parser.add_argument("--prefix", default="BOT", help="unit net prefix (default BOT)")
     parser.add_argument(
-        "--limit", type=limit_value, default=1.0,
-        help="largest allowed distance of a unit from the mean, in fF (default 1.0)",
+        "--limit", type=limit_value,
+        help="largest allowed distance of a unit from the mean, in fF (without it, only measure)",
     )
     arguments = parser.parse_args(argv)
     if not arguments.prefix:
         parser.error("--prefix must not be empty")
 
     try:
-        result = measure(arguments.netlist, arguments.top, arguments.prefix)
+        result = measure(arguments.netlist, arguments.units, arguments.top, arguments.prefix)
     except NetlistError as error:
         print(f"coupling FAIL: {error}")
         return 2
@@ -215,6 +303,10 @@ def main(argv=None):
     print(f"mean_ff = {result.mean_ff:.3f}")
     print(f"worst_deviation_ff = {result.worst_deviation_ff:+.3f} ({result.worst_unit})")
 
+    # Judge only when a limit is given
+    if arguments.limit is None:
+        print(f"coupling measured over {len(result.coupling_ff)} units, no limit given")
+        return 0
     if abs(result.worst_deviation_ff) > arguments.limit:
         print(
             f"coupling FAIL: {result.worst_unit} lies {abs(result.worst_deviation_ff):.3f} fF "

@@ -4,9 +4,12 @@ import dataclasses
 
 import klayout.db as db
 
-from ..tech import LAYERS, LayoutError, at_least, nm, rule_nm
+from ..tech import LAYERS, RULES, LayoutError, at_least, nm, rule_nm
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# Extra distance from the capm edge to the via3 grid, beyond capm.4 and m4.3, in nm
+CONTACT_INSET = 160
 
 
 @dataclasses.dataclass
@@ -45,9 +48,10 @@ def check(width, length, enclosure, via_pitch):
         at_least(value, "capm.3", "plate enclosure")
     nm(via_pitch, "via3 pitch")
     at_least(via_pitch, "via3.1", "via3 pitch")
-    if via_pitch < 0.4 - 1e-9:
-        raise LayoutError(f"via3 pitch of {via_pitch} um is below via3.1 plus via3.2 (0.4 um)")
-    if min(width, length) < 2 * 0.14 + 0.2:
+    least_pitch = RULES["via3.1"] + RULES["via3.2"]
+    if via_pitch < least_pitch - 1e-9:
+        raise LayoutError(f"via3 pitch of {via_pitch} um is below via3.1 plus via3.2 ({least_pitch:g} um)")
+    if min(width, length) < 2 * RULES["capm.4"] + RULES["via3.1"] - 1e-9:
         raise LayoutError(f"a capm of {width} by {length} um holds no via3 inside capm.4")
 
 
@@ -66,7 +70,7 @@ def draw(layout, name, width, length, enclosure=(0.2, 0.2, 0.2, 0.2), via_pitch=
 
     # Top plate contacts
     size = rule_nm("via3.1")
-    inset = max(rule_nm("capm.4"), rule_nm("m4.3")) + 160
+    inset = max(rule_nm("capm.4"), rule_nm("m4.3")) + CONTACT_INSET
     cuts = layout.layer(*LAYERS["via3"])
     for cut in via_grid(capm, size, nm(via_pitch) - size, inset):
         cell.shapes(cuts).insert(cut)
