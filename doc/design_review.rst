@@ -1,9 +1,9 @@
 Design review
 =============
 
-Two design reviews worked concrete cases through the plan of the first
-release: one before any layout was drawn, and a second later from the plan and
-the specification alone. This table keeps each fault that they showed, what
+Three design reviews worked concrete cases through the plan of the first
+release: one before any layout was drawn, a second later from the plan and
+the specification alone, and a third after the DAC1 array was drawn. This table keeps each fault that they showed, what
 was changed, and the test or signoff run that covers it. Where the covering part is not built yet, the entry names that
 part, and its row stays in ``signoff/pending`` until it runs.
 
@@ -47,33 +47,42 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - One transient selects each unit in its own PH2 and measures all 12
        charges, and the INL loop runs as that bench's post script. CI prints
        the duration of every signoff run.
-     - The duration printed by ``make signoff`` in CI for every
-       configuration. The ``units`` bench that uses it is not built yet.
+     - CI: the duration that ``make signoff`` prints for every
+       configuration. Not built yet: the ``units`` bench that uses it.
    * - 4
      - A budget that counts only the input capacitor gives 0.74 LSB rms of
        noise at 16 bits with the first 6.4 pF plan, because DAC1's units are
        reset and dumped into the same node and add 3kT/Cs.
      - medium
-     - Both are counted, so Cs ≥ 14.2 pF at 125 °C and Cu ≈ 1.77 pF, drawn as
-       two half-units of 20.895 µm square. The unit size is computed from the
-       noise budget in ``mbale.blocks.dac1``.
-     - ``tests/test_theory.py`` against hand values, the table of the sizing
-       study, and ``tests/test_layout.py`` for the drawn side.
+     - Both are counted, so Cs ≥ 14.17 pF at 125 °C and Cu ≥ 1.771 pF, drawn
+       as two half-units of 22.25 µm square (finding 13). The unit size is
+       computed from the noise budget in ``mbale.blocks.dac1``.
+     - CI: ``tests/test_theory.py`` against hand values and
+       ``tests/test_layout.py`` for the drawn side, both in ``make test``. By
+       hand: ``python3 -m mbale.theory`` prints the table of the sizing study,
+       and a test of ``make test`` checks that it prints every figure of that
+       study.
    * - 5
-     - Units whose coupling to VTOP differs by 1.6 fF are 0.21 % apart at the
-       low-capacitance corner with no mismatch at all. Lengthening the shorter
-       of two routes inside the array makes rows 0 and 3 differ from rows 1
-       and 2 by about 1.9 fF.
+     - Units whose coupling to VTOP differs by 1.6 fF are 0.09 % apart at the
+       low-capacitance corner with the drawn 1.771 pF unit and no mismatch at
+       all, almost half of the 0.2 % row. Lengthening the shorter of two
+       routes inside the array makes rows 0 and 3 differ from rows 1 and 2 by
+       about 1.9 fF.
      - medium
      - Each unit's extracted coupling to VTOP lies within ±1.0 fF of the
        mean. No bottom-plate route runs under VTOP metal in the array: routes
-       run in met2 channels beside the columns, VTOP is met4 only over each
-       capm and met5 only over the columns, and the routes of one unit's two
-       halves add up to the same length for every unit.
-     - ``make coupling``, run by CI on the netlist that signoff extracted,
-       and the ``array_charge`` bench at every corner (the DAC1 array
-       datasheet). The ``units`` bench at ff_cold and ff_hot is not built
-       yet.
+       run in met2 channels beside the columns, and VTOP is met4 over each
+       capm and met5 over the middle of each capm, between the rows of a
+       column and in the empty channels of the top row. Inside the array the
+       two routes of a unit add up to the same length for every unit. The
+       met2 down to the joining bars below the array grows by 2.8 µm per
+       unit index, outside the array.
+     - CI: the ``unit_coupling`` row of ``signoff run signoff/dac1.toml``
+       (the ``coupling`` bench), and ``tests/test_layout.py`` in ``make
+       test``, which checks that no met2 lies under met5 or a top plate. By
+       hand: ``make charges``, the ``array_charge`` bench at every corner (the
+       DAC1 array datasheet). Not built yet: the ``units`` bench at ff_cold
+       and ff_hot.
    * - 6
      - DAC1's charge is one-sided, so a loop that models a DAC of n - 6 models
        a circuit that is not built. Equation (9) prints the step as Vref/8,
@@ -82,8 +91,10 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - The first integrator's input branch removes 6·Cu·(VREFP - VREFN) in
        every cycle and the loop models that charge. Vref = 0.5 V and
        V_FS = 1.0 V, and a step is V_FS/8.
-     - The sizing study states the step. Not built yet: the hand check of
-       equation (9) with one unit error in the behavioural loop's tests.
+     - By hand: the sizing study states the step, and ``make test`` checks
+       that ``python3 -m mbale.theory`` prints its figures. Not built yet: the
+       hand check of equation (9) with one unit error in the behavioural
+       loop's tests.
    * - 7
      - A pointer that wraps at 16 while positions 12 to 15 are masked still
        visits the 12 units in order. The usage spread stays at 1 while the
@@ -140,5 +151,85 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - Not built yet: the DWA pointer logic, the ``dwa`` bench and the loop.
        Listed with the ``dwa_level_error`` row in ``signoff/pending``.
 
-Cases 11 and 12 come from the second review. Neither could be simulated,
-because the parts they concern are not built yet.
+   * - 13
+     - The unit was sized at typical capacitance. At ff_hot (125 °C, low
+       capacitors, Ca = 1.78 fF/µm² and dw = 0.055 µm) a 20.895 µm half-unit
+       gives a 1.562 pF unit and 0.53 LSB rms of kT/C noise at 16 bits
+       against 0.5.
+     - medium
+     - The half-unit side is computed in code from the low corner's
+       parameters: 22.25 µm, which gives 1.771 pF at ff_hot, 2.007 pF typical
+       and 2.257 pF at high capacitors.
+     - CI: ``tests/test_theory.py`` (the unit at three corners and the noise
+       at ff_hot) and ``tests/test_layout.py`` (the drawn side holds the bound
+       at the low corner and one grid step less does not), in ``make test``.
+   * - 14
+     - Integrating the top-plate current with ``meas ... integ`` moved one
+       unit's charge by up to 0.8 % between solver settings, four times the
+       0.2 % row, because Simpson's rule spans the step that holds each clock
+       edge.
+     - high
+     - Charges are read as the voltage of a linear meter capacitor fed by an
+       F copy of the holding source's current, averaged on plateaus with
+       vector masks.
+     - Not built yet: the ``units`` bench and its method check on ideal
+       capacitors of ratio 1.02 within 10 ppm. The ``array_charge`` bench of
+       the array uses an AC run instead and gates nothing.
+   * - 15
+     - A method check that expects a unit drawn 2 % larger to read 1.0200
+       fails for a correct meter, because the model's dw makes that unit only
+       1.987 % larger. A hand check of Ca·w·l is 1.35 % low for the same
+       reason.
+     - medium
+     - The meter is proven on ideal capacitors. Drawn units are compared with
+       2·Ca·(w + dw)(l + dw) plus their extracted coupling.
+     - By hand: the hand check of unit 0 at three corners in the DAC1 array
+       datasheet, against ``make charges``. Not built yet: the same check
+       beside the ``units`` bench.
+   * - 16
+     - A DWA register that takes the code on the PH1 edge on which the
+       quantizer latches registers the previous decision. DAC2's first-order
+       loop then has poles on the unit circle, while every DAC bench that
+       supplies codes before PH1 passes.
+     - medium
+     - The pointer registers on STROBE within PH1, after the quantizer
+       settles. The Icarus testbench and the co-simulation change the code a
+       few ns after PH1 rises and check that the next PH2 applies it.
+     - Not built yet: the Icarus testbench and the ``dwa`` bench.
+   * - 17
+     - Codes 0 to 12 read at the end of PH2 in rising order count the charge
+       lost while the plates of code n return against code n + 1, and never
+       read the return of code 12.
+     - medium
+     - A period is PH2 then PH1, read at the end of PH1, and the settling
+       error of the transfer is printed at the end of PH2.
+     - Not built yet: the code charges of the ``units`` bench.
+   * - 18
+     - A layout mutation that escaped one review could never be shown caught,
+       because the next review draws a new seed. Five of seven escaped: a
+       half-unit 1 % large, a half moved 1 µm, a missing dummy, two units'
+       halves exchanged, and 20 µm of bottom-plate route under VTOP.
+     - medium
+     - Each escaped defect is kept as a patch under ``tests/faults/`` with a
+       ``[[fault]]`` entry, which ``signoff run`` plants on every run.
+     - CI: the five ``[[fault]]`` entries of ``signoff/dac1.toml``, each
+       caught by ``tests/test_layout.py`` on the patched copy. Those tests
+       read the centroids, the ring and the half-unit sizes from the records
+       that the drawing code returns, and only the route rule from the drawn
+       shapes. Not built yet: ``mbale.checks.matching``, which reads all of
+       them from the GDS, and the ``units`` bench, which sees a large unit
+       in its charge.
+   * - 19
+     - The coupling check passed a netlist with a unit missing, with a unit
+       listed twice, with every coupling at zero or negative, and with
+       capacitors after ``.ends``.
+     - high
+     - The check takes the unit count of the array and refuses a missing,
+       repeated or extra unit, a coupling of zero or less, a negative
+       capacitor and any element outside the cell.
+     - CI: ``tests/test_coupling.py`` in ``make test``, with a case for
+       each, and the ``coupling`` bench in ``signoff run``.
+
+Cases 11 and 12 come from the second review, and cases 13 to 19 from the
+review of the drawn array. Cases 11, 12 and 14 to 17 could not be
+simulated, because the parts they concern are not built yet.

@@ -254,6 +254,7 @@ def test_comments_and_end_around_the_cell():
         ("after_ends.spice", 2, "line 6: Cw2 follows the .ends line"),
         ("before_subckt.spice", 2, "line 2: Cw9 comes before the .subckt line"),
         ("second_ends.spice", 2, "line 6: a second .ends"),
+        ("include_inside.spice", 2, "line 4: .include inside the cell is not read"),
         (
             "ends_continued.spice", 2,
             "line 5: .ends takes at most the cell name: .ends ends_continued 5f",

@@ -140,6 +140,10 @@ def read_cell(path):
                 stray = (number, fields[0])
             continue
 
+        # Refuse a control card inside the cell, which could hide capacitors from this reading
+        if keyword.startswith("."):
+            raise NetlistError(f"line {number}: {fields[0]} inside the cell is not read")
+
         nets.update(net_of(node) for node in element_nodes(fields))
         if keyword[0] != "c":
             continue

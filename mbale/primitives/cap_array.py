@@ -72,7 +72,7 @@ def least_side():
     return max(group + 2 * rule_nm("via4.4"), STRAP)
 
 
-def check(side, row_gap, rows):
+def check(side, row_gap):
     """Refuse a side or row gap that the array can't draw legally."""
     size = nm(side, "capm side")
     group = 2 * rule_nm("via4.1") + rule_nm("via4.2")
@@ -95,7 +95,7 @@ def draw(layout, name, units, rows, columns, side, row_gap=1.3, via_pitch=2.0, r
     Above its capm every half-unit, active or dummy, has the same met4, via4 and met5. VTOP leaves the core
     through the channels of the top row, so no VTOP metal lies over a dummy."""
     places = placement(units, rows, columns)
-    size, gap = check(side, row_gap, rows)
+    size, gap = check(side, row_gap)
 
     # One half-unit, mirrored for the right half
     half_left = mim.draw(layout, f"{name}_half", side, side, (EXTENSION / 1000, MARGIN / 1000, MARGIN / 1000, MARGIN / 1000), via_pitch)

@@ -6,45 +6,47 @@ The first release builds the feedback path of the 2+1 incremental ADC of "A 2+1 
 
 ## What is built
 
-| Cell or module | What it is | Status |
+| Module or cell | What it is | Status |
 |---|---|---|
 | `mbale.theory` | equations (5) to (8) of the paper, the kT/C budget with DAC1's noise, and the unit size | built; see `doc/sizing.md` |
-| `dac1_array` | 12 units of 1.77 pF, each two half-units of 20.895 µm square, in a 6 × 4 common-centroid core inside a dummy ring | DRC, LVS and extraction clean; see `doc/dac1_array.md` |
-| `dac1` | the array with its switch array, top-plate switches and guard ring | not built yet |
-| DAC2, threshold ladder, primitive test cells | | not built yet |
+| `mbale.devices.mim` | one `cap_mim_m3_1` with its via3 array | built; proven in `dac1_array` |
+| `mbale.primitives.cap_array` | common-centroid MIM array with a full dummy ring, sides of 6.0 µm or more | built; proven in `dac1_array` only |
+| `mbale.checks.coupling` | each unit's extracted coupling to VTOP, as the `coupling` bench of `signoff/dac1.toml` | built |
+| `dac1_array` | 12 units of two 22.25 µm half-units each (1.771 pF at low capacitors) in a 6 × 4 core inside a dummy ring | DRC, LVS and extraction clean; see `doc/dac1_array.md` |
 
-`signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
+The `dac1` top cell with its switch array and guard ring, DAC2, the threshold ladder, the MOS device, matched pairs, mirrors, resistor strings, guard rings, the DWA pointer logic, the behavioural loop and the layout matching check are not built yet. `signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
 
 ## Installing
 
-You need the tools that the project drives, all of which must be on your `PATH`:
+You need these tools on your `PATH`:
 
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
 | Magic, netgen, KLayout | extraction, LVS and DRC, called by `signoff` |
-| ngspice | the benches, called by `signoff` |
+| ngspice | the benches, called by `signoff`, and the array charge tests of `make test` |
 | Python 3.10 or newer with `klayout` and `numpy` | drawing and the study |
 | `pytest` | the tests |
-| GNU make | the targets below |
+| GNU make and `patch` | the targets below, and the planted faults |
 
-The SKY130 kit must be installed with `PDK_ROOT` pointing at it. Install the Python packages with
+The SKY130 PDK must be installed with `PDK_ROOT` pointing at it. `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+To use the library from your own scripts outside this repository, install it from the root of your clone:
 
 ```
-python3 -m pip install klayout numpy pytest
+python3 -m pip install ".[test]"
 ```
 
-`signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+This also installs `klayout`, `numpy` and `pytest`.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
-| `make` | builds every GDS into `build/gds` and runs `signoff run` on every configuration, then the coupling check |
+| `make` | builds every GDS into `build/gds` and runs `signoff run` on every configuration |
 | `make test` | the tests |
 | `make gds` | only the layouts |
-| `make signoff` | the layouts, then `signoff run` on every configuration, each with its duration, then `make coupling` |
-| `make coupling` | each DAC1 unit's extracted coupling to VTOP, which must lie within ±1.0 fF of the mean |
+| `make signoff` | the layouts, then `signoff run` on every configuration, each with its duration |
 | `make charges` | the unit charges of the extracted DAC1 array at every corner |
 | `make lock` | copies the locked specification from `../shared/lock` while you design; CI never runs it |
 
@@ -69,6 +71,6 @@ print(array.pins)
 | `schematic/` | hand-written SPICE of each block |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
+| `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` the patches that `signoff` plants |
 | `doc/` | datasheets, the sizing study and the design review |
 | `.ci/run` | the CI entry, which installs what it uses, runs `make test` and `make signoff` and prints `signoff/pending` |

@@ -1,8 +1,8 @@
 # DAC1 capacitor array
 
-`dac1_array` holds the 12 unit capacitors of DAC1. Each unit is two `cap_mim_m3_1` half-units of 20.895 µm square capm, so a unit is 1.771 pF at the typical corner, which is Cs/8 for the 14.17 pF that the kT/C budget asks at 16 bits and 125 °C (see `doc/sizing.md`). The two halves of a unit are placed point-symmetrically about the centre of a 6 × 4 core, so every unit has its centroid exactly at the centre. A full ring of 24 dummy half-units of the same geometry surrounds the core, with both plates of every dummy on VSS.
+`dac1_array` holds the 12 unit capacitors of DAC1. Each unit is two `cap_mim_m3_1` half-units of 22.25 µm square capm. The side is computed by `mbale.blocks.dac1` from the kT/C budget (Cu ≥ 1.771 pF, see the sizing study in `doc/sizing.md`) at the kit's low-capacitance corner, so the unit holds its bound at ff_hot. The two halves of a unit are placed point-symmetrically about the centre of a 6 × 4 core, so every unit has its centroid exactly at the centre. A full ring of 24 dummy half-units surrounds the core, with both plates of every dummy on VSS.
 
-You build it with `make gds`, which calls `mbale.blocks.dac1.dac1_array`. The cell is 192.66 µm by 157.67 µm (30377 µm²).
+You build it with `make gds`, which calls `mbale.blocks.dac1.dac1_array`. The cell is 204.10 µm by 165.80 µm (33840 µm², the `dac1_array.area_um2` figure of `signoff run signoff/dac1.toml`).
 
 ## Ports
 
@@ -11,6 +11,20 @@ You build it with `make gds`, which calls `mbale.blocks.dac1.dac1_array`. The ce
 | VTOP | met5 | common top plate, on the bar above the array |
 | BOT0 to BOT11 | met3 | bottom plate of each unit, on its joining bar below the array |
 | VSS | met4 | both plates of every dummy |
+
+The array alone has no substrate tie. The guard ring of the `dac1` top cell provides it.
+
+## Unit capacitance
+
+The kit's model gives a half-unit C = Ca·(w + dw)·(l + dw). These values come from `python3 -m mbale.theory`.
+
+| Capacitor corner | Ca | dw | Unit (two halves) | Corners of the specification |
+|---|---|---|---|---|
+| Low | 1.78 fF/µm² | 0.055 µm | 1.771 pF | ff_cold, ff_hot |
+| Typical | 2.00 fF/µm² | 0.15 µm | 2.007 pF | tt |
+| High | 2.23 fF/µm² | 0.245 µm | 2.257 pF | ss_hot, ss_cold |
+
+`signoff` simulates the kit's continuous model set, in which the MIM mismatch is 0.47 %·µm, so one unit has σ ≈ 0.015 %. The kit's older ngspice model set gives 2.8 %·µm, six times more. This is a sensitivity of the design and not a figure that any row judges.
 
 ## Placement
 
@@ -27,51 +41,63 @@ Unit k has one half in the lower two rows of the core and its twin at the point-
 
 ## Routing
 
-Matching at this size is set by routing, because the kit's mismatch for a unit is only about 0.016 %. Each half-unit reaches its bottom plate through two via2 cuts in a 0.5 µm extension of its met3 plate on the side of its channel. A met2 track then runs straight down a channel beside the column, out of the array. Columns in the left half use the channel on their left and columns in the right half the channel on their right, so the two halves mirror each other. The track of row r is the r-th from the plate, so no route crosses another.
+Matching at this size is set by routing, because the kit's mismatch for a unit is only about 0.015 %. Each half-unit reaches its bottom plate through two via2 cuts in a 0.5 µm extension of its met3 plate on the side of its channel. A met2 track then runs straight down a channel beside the column, out of the array. Columns in the left half use the channel on their left and columns in the right half the channel on their right, so the two halves mirror each other. The track of row r is the r-th from the plate, so no route crosses another. Inside the array the two routes of every unit add up to the same length, because the halves sit in rows r and 3 - r. Below the array a met3 bar joins the two tracks of each unit. These bars differ in length, and the met2 down to bar k grows by 2.8 µm per unit index, but that part lies outside the array.
 
-VTOP is drawn only on met4 directly over each active capm and on one met5 strap over each column, joined by a met5 bar above the array. No bottom-plate route lies under VTOP metal anywhere in the array (`tests/test_layout.py` checks this on the drawn cell). A route from row r runs r + 1 rows down the channel, so the two halves of every unit add up to the same 5 rows of route. Below the array, a met3 bar joins the two tracks of each unit, and that part of the routing lies outside the array.
+Above its capm every half-unit, active or dummy, has exactly the same metal: met4 over the capm, four via4 cuts at its centre, and a 6 µm met5 strap over the middle of the capm with a 1.6 µm stub along its top edge towards the channel. `tests/test_layout.py` compares these shapes slot by slot. The active halves of a column are joined on met5 by a 1.6 µm bridge across each row gap. The top active half of each column carries VTOP into the channel of the top row, which holds no track, and from there up to the met5 bar above the array. No VTOP metal lies over a dummy, and no bottom-plate route lies under VTOP metal anywhere in the array.
 
-The dummies tie their top plate to their own bottom plate with via3 cuts in the same extension, and a met4 band through the ring joins them to VSS.
+Each dummy ties its top plate to its bottom plate through a met4 tab with two via3 cuts over its plate extension, and a met4 band through the ring joins all dummies to VSS. The tabs and the band lie outside the capm, so this is the only metal in which a dummy differs from an active half.
 
 ## Coupling to VTOP
 
-Each unit's coupling to VTOP was read from the netlist that `signoff run signoff/dac1.toml` extracted with Magic (parasitics "rc"), by `make coupling`. Extracted metal coupling does not change with the corner, so the same figures hold at the low-capacitance corner, where the ±1.0 fF budget is 0.065 % of a unit.
+The `coupling` bench of `signoff/dac1.toml` reads each unit's coupling to VTOP from the netlist that Magic extracts (parasitics "rc"), and the `unit_coupling` row holds the worst unit within ±1.0 fF of the mean. Extracted metal coupling does not change with the corner, so the same figures hold at the low-capacitance corner, where 1.0 fF is 0.056 % of a 1.771 pF unit. The table is the output of that bench in `signoff run signoff/dac1.toml`.
 
 | Unit | Coupling (fF) | From the mean (fF) |
 |---|---|---|
-| 0 | 77.072 | -0.317 |
-| 1 | 77.384 | -0.005 |
-| 2 | 77.445 | +0.056 |
-| 3 | 77.445 | +0.056 |
-| 4 | 77.384 | -0.005 |
-| 5 | 77.072 | -0.317 |
-| 6 | 77.281 | -0.108 |
-| 7 | 77.546 | +0.157 |
-| 8 | 77.606 | +0.217 |
-| 9 | 77.606 | +0.217 |
-| 10 | 77.546 | +0.157 |
-| 11 | 77.281 | -0.108 |
+| 0 | 87.176 | -0.297 |
+| 1 | 87.497 | +0.024 |
+| 2 | 87.528 | +0.054 |
+| 3 | 87.528 | +0.054 |
+| 4 | 87.497 | +0.024 |
+| 5 | 87.176 | -0.297 |
+| 6 | 87.346 | -0.127 |
+| 7 | 87.615 | +0.142 |
+| 8 | 87.678 | +0.204 |
+| 9 | 87.678 | +0.204 |
+| 10 | 87.615 | +0.142 |
+| 11 | 87.346 | -0.127 |
 
-The mean is 77.389 fF and the worst unit lies 0.317 fF from it, within the ±1.0 fF target. The coupling falls with the number of sides on which a unit's halves face the dummy ring: units 0 and 5 face it on two sides each and couple least, units 8 and 9 face it on none and couple most. This suggests that a neighbour whose top plate is on VSS takes part of the fringe that a VTOP neighbour adds, which no run here has separated. The extraction holds 1796 fF of wiring capacitance in all, most of it from VSS and the bottom plates to the substrate.
+The mean is 87.473 fF and the worst unit lies 0.297 fF from it. The coupling falls with the number of sides on which a unit's halves face the dummy ring: units 0 and 5 face it on two sides each and couple least, and units 8 and 9 face it on none and couple most. A neighbour whose plates are on VSS probably takes part of the fringe field that a VTOP neighbour adds, but no run here has separated the two.
+
+Most of each unit's coupling is not real. Magic extracts 84.03 aF/µm² of met3 to met4 overlap inside every half-unit, about 41.6 fF for 495 µm² of capm, although the capm plate shields the two in silicon. This adds the same charge to every unit, so ratios are unaffected, but the absolute unit charges below are about 4 % high. The whole extraction holds 1953 fF of wiring capacitance (the `dac1_array.wiring_fF` figure), most of it from VSS and the bottom plates to the substrate.
 
 ## Unit charges
 
-`make charges` runs the `array_charge` bench of `signoff/dac1.toml` on the extracted array at each corner with `signoff sim`. An ideal source holds VTOP at VCMI (0.4 V), and each unit's bottom plate steps alone from VREFN to VREFP (1.0 V). The charge is read from a 1 kHz AC run of each unit's driver, because the transient integral of the current spike moved by about 0.1 % from one solver setting to another. Extracted metal coupling is the same at every corner, so the corners differ only in the MIM capacitance.
+`make charges` runs the `array_charge` bench of `signoff/dac1.toml` on the extracted array at each corner with `signoff sim`. An ideal source holds VTOP at VCMI (0.4 V), and each unit's bottom plate steps alone from VREFN to VREFP (1.0 V). The charge is read from a 1 kHz AC run of each unit's driver. Extracted metal coupling is the same at every corner, so the corners differ only in the MIM capacitance.
 
 | Corner | Capacitors | Least charge (fC) | Greatest charge (fC) | Mean (fC) | Worst ratio error |
 |---|---|---|---|---|---|
-| tt | typical | 1848.6 (unit 0) | 1849.2 (unit 8) | 1849.0 | 0.0172 % |
-| ss_hot, ss_cold | high | 2070.2 (unit 0) | 2070.8 (unit 8) | 2070.6 | 0.0153 % |
-| ff_cold, ff_hot | low | 1639.6 (unit 0) | 1640.1 (unit 8) | 1639.9 | 0.0194 % |
+| tt | typical | 2094.2 (units 0, 5) | 2094.7 (units 7 to 10) | 2094.5 | 0.0142 % |
+| ss_hot, ss_cold | high | 2344.0 (units 0, 5) | 2344.5 (units 7 to 10) | 2344.3 | 0.0127 % |
+| ff_cold, ff_hot | low | 1858.3 (units 0, 5) | 1858.8 (units 7 to 10) | 1858.6 | 0.0160 % |
 
-These are charges of the array alone, with ideal drivers and no mismatch.
+These are charges of the array alone, with ideal drivers and no mismatch. With the kit's mismatch, `signoff sim signoff/dac1.toml array_charge --corner tt --samples 30` gave a worst ratio error between 0.0144 % and 0.0514 % over the 30 fixed-seed samples, and a standard deviation of each unit's charge between 0.22 fC and 0.33 fC. The model's 0.47 %·µm over two halves of 22.4 µm (with dw) predicts 0.0148 %, or 0.30 fC.
 
-With the kit's mismatch, `signoff sim signoff/dac1.toml array_charge --corner tt --samples 30` gave a worst ratio error between 0.0172 % and 0.0450 % over the 30 fixed-seed samples, and a standard deviation of each unit's charge between 0.24 fC and 0.30 fC. The kit's MIM mismatch of 0.47 %·µm over the 886 µm² of a unit's two halves predicts 0.0158 %, or 0.29 fC.
+No row judges these figures. The specification's `unit_ratio_error` rows are judged on the `dac1` top cell with its switches, by the `units` bench, and stay in `signoff/pending` until that bench exists.
 
-These figures are for the array alone. The specification's `unit_ratio_error` row is judged later on the `dac1` top cell with its switches, by the `units` bench, and is still listed in `signoff/pending`.
+## Planted faults
+
+Five layout defects that passed DRC, LVS and the coupling check in the review of the first drawing are kept as patches under `tests/faults/`, and `signoff run signoff/dac1.toml` plants each one in a copy of the project on every run.
+
+| Patch | Defect | Caught by |
+|---|---|---|
+| `half_large.patch` | one half of unit 3 about 1 % larger in area, so the unit is about 0.5 % large | `tests/test_layout.py` (half-unit sizes) |
+| `half_moved.patch` | one half of unit 7 moved 1.0 µm towards the centre, its centroid 0.5 µm off | `tests/test_layout.py` (centroids, ring, routes) |
+| `dummy_removed.patch` | one dummy of the bottom row left out | `tests/test_layout.py` (full ring) |
+| `halves_exchanged.patch` | one half of unit 4 exchanged with one half of unit 5, both centroids 13.075 µm off | `tests/test_layout.py` (centroids) |
+| `route_under_vtop.patch` | 20 µm of unit 0's route under VTOP met5 inside the array | `tests/test_layout.py` (no met2 under met5) |
+
+Note that these tests read the centroids, the ring and the half-unit sizes from the records that the drawing code returns, and only the route rule from the drawn shapes. A defect drawn apart from those records would pass them. The layout matching check, which reads the GDS, is not built yet.
 
 ## Hand check of one unit
 
-The kit's model gives a half-unit C = Ca·(w + dw)·(l + dw). At the typical corner Ca = 2.0 fF/µm² and dw = 0.15 µm, so one half is 2.0 × 21.045² = 885.78 fF and the unit 1771.56 fF. With unit 0's extracted coupling of 77.072 fF, a 1.0 V step moves 1848.63 fC. The bench gives 1848.6 fC.
-
-At the low-capacitance corner Ca = 1.78 fF/µm² and dw = 0.055 µm, so the unit is 2 × 1.78 × 20.95² = 1562.5 fF. With 77.072 fF of coupling that is 1639.6 fC, and the bench gives 1639.6 fC for unit 0.
+At the typical corner one half is 2.0 × (22.25 + 0.15)² = 1003.52 fF and the unit 2007.04 fF. With unit 0's extracted coupling of 87.176 fF, a 1.0 V step moves 2094.22 fC, and the bench gives 2094.2 fC. At the low-capacitance corner the unit is 2 × 1.78 × 22.305² = 1771.15 fF, so unit 0 moves 1858.32 fC, and the bench gives 1858.3 fC. At high capacitors the unit is 2 × 2.23 × 22.495² = 2256.87 fF, so unit 0 moves 2344.05 fC, and the bench gives 2344.0 fC.
