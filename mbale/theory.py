@@ -158,35 +158,34 @@ def printed_sampling_capacitance(full_scale, bits, temperature):
     return _in_range("the capacitance of equation (8)", 8 * BOLTZMANN * temperature / square)
 
 
-def least_sampling_capacitance(full_scale, bits, n_cycles, temperature):
+def _least_for(noise_at_one_farad, full_scale, bits):
+    # Scale the noise at Cs = 1 F, since the power goes as 1/Cs
     square = _lsb_squared(full_scale, bits)
+    return _in_range("the least sampling capacitance", noise_at_one_farad / NOISE_BUDGET_LSB ** 2 / square)
 
-    # Use the noise at 1 F, since the power scales as 1/Cs
-    noise = input_noise_power(1.0, n_cycles, temperature)
-    return _in_range("the least sampling capacitance", noise / NOISE_BUDGET_LSB ** 2 / square)
+
+def least_sampling_capacitance(full_scale, bits, n_cycles, temperature):
+    return _least_for(input_noise_power(1.0, n_cycles, temperature), full_scale, bits)
 
 
 def least_sampling_capacitance_with_dac(full_scale, bits, n_cycles, temperature,
                                         dac_ratio=DAC1_RATIO):
-    square = _lsb_squared(full_scale, bits)
     ratio = _checked("dac_ratio", dac_ratio)
 
-    # Add DAC1's reset and dump noise to the input's at Cs = 1 F
+    # Add DAC1's reset and dump noise to the input's
     noise = input_noise_power(1.0, n_cycles, temperature)
     noise += dac_noise_power(ratio, 1.0, n_cycles, temperature)
-    return _in_range("the least sampling capacitance", noise / NOISE_BUDGET_LSB ** 2 / square)
+    return _least_for(noise, full_scale, bits)
 
 
 def least_sampling_capacitance_with_late_dac(full_scale, bits, n_cycles, temperature,
                                              dac_ratio=DAC1_RATIO):
-    square = _lsb_squared(full_scale, bits)
     ratio = _checked("dac_ratio", dac_ratio)
 
     # Weight DAC1's noise like its charge in equation (10)
-    input_noise = input_noise_power(1.0, n_cycles, temperature)
     late = dac_weight_sum(n_cycles) / noise_weight_sum(n_cycles)
-    noise = input_noise * (1 + ratio * late)
-    return _in_range("the least sampling capacitance", noise / NOISE_BUDGET_LSB ** 2 / square)
+    noise = input_noise_power(1.0, n_cycles, temperature) * (1 + ratio * late)
+    return _least_for(noise, full_scale, bits)
 
 
 def matching_temperature(capacitance, full_scale, bits, n_cycles):
