@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := signoff/dac1.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all gds lock signoff charges test clean
+.PHONY: all gds lock signoff charges figures test clean
 
 all: gds signoff
 
@@ -30,6 +30,10 @@ charges: gds
 		signoff sim signoff/dac1.toml array_charge --corner $$corner > build/charges/$$corner.txt || { cat build/charges/$$corner.txt; exit 1; }; \
 		head -n 1 build/charges/$$corner.txt; \
 	done
+
+# Pictures of the guides, committed with their generator
+figures:
+	PYTHONPATH=. $(PYTHON) doc/figures/draw.py doc/figures
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,58 @@
+"""Pictures of the guides"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+from mbale.blocks import dac1
+
+# Layers drawn, bottom to top, as (layer/datatype, colour, stipple)
+LAYERS = [
+    ("69/20", 0xc0a000, 5, "met2"),
+    ("70/20", 0x3060ff, 5, "met3"),
+    ("89/44", 0x808080, 5, "capm"),
+    ("71/20", 0x30c030, 5, "met4"),
+    ("72/20", 0xff4040, 9, "met5"),
+    ("69/44", 0x800080, 0, "via2"),
+    ("70/44", 0x404040, 0, "via3"),
+    ("71/44", 0x000000, 0, "via4"),
+]
+
+
+def picture(layout, cell, window, path):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    index = view.create_layout(True)
+    view.cellview(index).layout().assign(layout)
+    view.select_cell(view.cellview(index).layout().cell(cell.name).cell_index(), index)
+    view.max_hier()
+    for source, colour, stipple, name in LAYERS:
+        node = lay.LayerPropertiesNode()
+        node.source = source
+        node.name = name
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = stipple
+        view.insert_layer(view.end_layers(), node)
+    view.zoom_box(db.DBox(*window))
+    view.save_image(str(path), 900, 640)
+    print(f"wrote {path}")
+
+
+def main(folder):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    array = dac1.dac1_array(layout)
+
+    # Top left corner of the DAC1 array, with the VTOP exits
+    picture(layout, array.cell, (-2, 60, 88, 170), Path(folder) / "dac1_array_top.png")
+
+    # Bottom left corner, with the tracks and the joining bars
+    picture(layout, array.cell, (-2, -20, 88, 45), Path(folder) / "dac1_array_bottom.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "doc/figures"))

@@ -8,11 +8,11 @@ The first release builds the feedback path of the 2+1 incremental ADC of "A 2+1 
 
 | Module or cell | What it is | Status |
 |---|---|---|
-| `mbale.theory` | equations (5) to (8) of the paper, the kT/C budget with DAC1's noise, and the unit size | built; see `doc/sizing.md` |
+| `mbale.theory` | equations (5) to (8) of the paper, the kT/C budget with DAC1's noise, and the unit size | built; see the guide "Sizing the sampling capacitor and the DAC1 unit" |
 | `mbale.devices.mim` | one `cap_mim_m3_1` with its via3 array | built; proven in `dac1_array` |
 | `mbale.primitives.cap_array` | common-centroid MIM array with a full dummy ring, sides of 6.0 µm or more | built; proven in `dac1_array` only |
 | `mbale.checks.coupling` | each unit's extracted coupling to VTOP, as the `coupling` bench of `signoff/dac1.toml` | built |
-| `dac1_array` | 12 units of two 22.25 µm half-units each (1.771 pF at low capacitors) in a 6 × 4 core inside a dummy ring | DRC, LVS and extraction clean; see `doc/dac1_array.md` |
+| `dac1_array` | 12 units of two 22.25 µm half-units each (1.771 pF at low capacitors) in a 6 × 4 core inside a dummy ring | DRC, LVS and extraction clean; see the datasheet "DAC1 capacitor array" |
 
 The `dac1` top cell with its switch array and guard ring, DAC2, the threshold ladder, the MOS device, matched pairs, mirrors, resistor strings, guard rings, the DWA pointer logic, the behavioural loop and the layout matching check are not built yet. `signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
 
@@ -48,6 +48,7 @@ This also installs `klayout`, `numpy` and `pytest`.
 | `make gds` | only the layouts |
 | `make signoff` | the layouts, then `signoff run` on every configuration, each with its duration |
 | `make charges` | the unit charges of the extracted DAC1 array at every corner |
+| `make figures` | the pictures of the guides in `doc/figures` |
 | `make lock` | copies the locked specification from `../shared/lock` while you design; CI never runs it |
 
 To draw a cell in your own script:

@@ -1,6 +1,6 @@
 # DAC1 capacitor array
 
-`dac1_array` holds the 12 unit capacitors of DAC1. Each unit is two `cap_mim_m3_1` half-units of 22.25 µm square capm. The side is computed by `mbale.blocks.dac1` from the kT/C budget (Cu ≥ 1.771 pF, see the sizing study in `doc/sizing.md`) at the kit's low-capacitance corner, so the unit holds its bound at ff_hot. The two halves of a unit are placed point-symmetrically about the centre of a 6 × 4 core, so every unit has its centroid exactly at the centre. A full ring of 24 dummy half-units surrounds the core, with both plates of every dummy on VSS.
+`dac1_array` holds the 12 unit capacitors of DAC1. Each unit is two `cap_mim_m3_1` half-units of 22.25 µm square capm. The side is computed by `mbale.blocks.dac1` from the kT/C budget (Cu ≥ 1.771 pF, see "Sizing the sampling capacitor and the DAC1 unit") at the kit's low-capacitance corner, so the unit holds its bound at ff_hot. The two halves of a unit are placed point-symmetrically about the centre of a 6 × 4 core, so every unit has its centroid exactly at the centre. A full ring of 24 dummy half-units surrounds the core, with both plates of every dummy on VSS.
 
 You build it with `make gds`, which calls `mbale.blocks.dac1.dac1_array`. The cell is 204.10 µm by 165.80 µm (33840 µm², the `dac1_array.area_um2` figure of `signoff run signoff/dac1.toml`).
 
@@ -24,7 +24,7 @@ The kit's model gives a half-unit C = Ca·(w + dw)·(l + dw). These values come 
 | Typical | 2.00 fF/µm² | 0.15 µm | 2.007 pF | tt |
 | High | 2.23 fF/µm² | 0.245 µm | 2.257 pF | ss_hot, ss_cold |
 
-`signoff` simulates the kit's continuous model set, in which the MIM mismatch is 0.47 %·µm, so one unit has σ ≈ 0.015 %. The kit's older ngspice model set gives 2.8 %·µm, six times more. This is a sensitivity of the design and not a figure that any row judges.
+`signoff` simulates the kit's continuous model set, in which the MIM mismatch (`sw_mm_cmim`) is 0.47 %·µm, so one unit has σ ≈ 0.015 %. The kit's older ngspice model set writes 2.8 %·µm into its `cap_mim_m3_1` model, six times more. This is a sensitivity of the design and not a figure that any row judges.
 
 ## Placement
 
@@ -44,6 +44,12 @@ Unit k has one half in the lower two rows of the core and its twin at the point-
 Matching at this size is set by routing, because the kit's mismatch for a unit is only about 0.015 %. Each half-unit reaches its bottom plate through two via2 cuts in a 0.5 µm extension of its met3 plate on the side of its channel. A met2 track then runs straight down a channel beside the column, out of the array. Columns in the left half use the channel on their left and columns in the right half the channel on their right, so the two halves mirror each other. The track of row r is the r-th from the plate, so no route crosses another. Inside the array the two routes of every unit add up to the same length, because the halves sit in rows r and 3 - r. Below the array a met3 bar joins the two tracks of each unit. These bars differ in length, and the met2 down to bar k grows by 2.8 µm per unit index, but that part lies outside the array.
 
 Above its capm every half-unit, active or dummy, has exactly the same metal: met4 over the capm, four via4 cuts at its centre, and a 6 µm met5 strap over the middle of the capm with a 1.6 µm stub along its top edge towards the channel. `tests/test_layout.py` compares these shapes slot by slot. The active halves of a column are joined on met5 by a 1.6 µm bridge across each row gap. The top active half of each column carries VTOP into the channel of the top row, which holds no track, and from there up to the met5 bar above the array. No VTOP metal lies over a dummy, and no bottom-plate route lies under VTOP metal anywhere in the array.
+
+The pictures show the top left and bottom left corners of the array. `make figures` draws them from the code that draws the cell (met2 yellow, met3 blue, capm grey, met4 green, met5 red).
+
+![Top left corner of dac1_array](figures/dac1_array_top.png)
+
+![Bottom left corner of dac1_array](figures/dac1_array_bottom.png)
 
 Each dummy ties its top plate to its bottom plate through a met4 tab with two via3 cuts over its plate extension, and a met4 band through the ring joins all dummies to VSS. The tabs and the band lie outside the capm, so this is the only metal in which a dummy differs from an active half.
 
