@@ -66,16 +66,20 @@ def cut_pair(middle, size, space):
     return [(middle - space // 2 - size, middle - space // 2), (middle + space // 2, middle + space // 2 + size)]
 
 
+def via4_group():
+    """Width in nm of the 2 x 2 via4 group at the centre of every capm."""
+    return 2 * rule_nm("via4.1") + rule_nm("via4.2")
+
+
 def least_side():
     """Least capm side in nm: the via4 group inside via4.4 and the met5 strap inside the capm."""
-    group = 2 * rule_nm("via4.1") + rule_nm("via4.2")
-    return max(group + 2 * rule_nm("via4.4"), STRAP)
+    return max(via4_group() + 2 * rule_nm("via4.4"), STRAP)
 
 
 def check(side, row_gap):
     """Refuse a side or row gap that the array can't draw legally."""
     size = nm(side, "capm side")
-    group = 2 * rule_nm("via4.1") + rule_nm("via4.2")
+    group = via4_group()
     if size < group + 2 * rule_nm("via4.4"):
         raise LayoutError(f"a capm side of {side} um holds no via4 group of {group / 1000:g} um inside via4.4")
     if size < STRAP:
