@@ -7,6 +7,18 @@ DBU_UM = 0.001
 
 # GDS layer and datatype
 LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
@@ -17,6 +29,8 @@ LAYERS = {
     "capm": (89, 44),
 }
 LABELS = {
+    "li1": (67, 5),
+    "met1": (68, 5),
     "met2": (69, 5),
     "met3": (70, 5),
     "met4": (71, 5),
@@ -25,9 +39,62 @@ LABELS = {
 
 # Rules in um that the drawing uses, each under the kit's rule name
 RULES = {
+    "nwell.1": 0.84,     # nwell width
+    "nwell.2a": 1.27,    # nwell spacing
+    "difftap.1": 0.15,   # diffusion and tap width
+    "difftap.2": 0.42,   # transistor width
+    "difftap.3": 0.27,   # diffusion and tap spacing
+    "difftap.8": 0.18,   # nwell enclosure of p-diffusion
+    "difftap.9": 0.34,   # n-diffusion spacing to nwell
+    "difftap.10": 0.18,  # nwell enclosure of n-tap
+    "difftap.11": 0.13,  # p-tap spacing to nwell
+    "poly.1a": 0.15,     # poly width, the least gate length
+    "poly.2": 0.21,      # poly spacing
+    "poly.4": 0.075,     # poly spacing to diffusion
+    "poly.7": 0.25,      # diffusion extension beyond a gate
+    "poly.8": 0.13,      # poly extension beyond diffusion
+    "licon.1": 0.17,     # licon size, exact
+    "licon.2": 0.17,     # licon spacing
+    "licon.5a": 0.04,    # diffusion enclosure of licon
+    "licon.5c": 0.06,    # diffusion enclosure of licon in one direction
+    "licon.7": 0.12,     # tap enclosure of licon in one direction
+    "licon.8": 0.05,     # poly enclosure of licon
+    "licon.8a": 0.08,    # poly enclosure of licon in one direction
+    "licon.9": 0.235,    # poly licon spacing to p-diffusion, with psdm.5a
+    "licon.11": 0.055,   # diffusion licon spacing to a gate
+    "licon.14": 0.19,    # poly licon spacing to diffusion
+    "npc.1": 0.27,       # npc width
+    "npc.2": 0.27,       # npc spacing
+    "nsd.1": 0.38,       # implant width, also psd
+    "nsd.2": 0.38,       # implant spacing, also psd
+    "nsd.5a": 0.125,     # implant enclosure of diffusion or tap
+    "li.1": 0.17,        # li1 width
+    "li.3": 0.17,        # li1 spacing
+    "li.5": 0.08,        # li1 enclosure of licon in one direction
+    "li.6": 0.0561,      # li1 area, um2
+    "ct.1": 0.17,        # mcon size, exact
+    "ct.2": 0.19,        # mcon spacing
+    "m1.1": 0.14,        # met1 width
+    "m1.2": 0.14,        # met1 spacing
+    "m1.4": 0.03,        # met1 enclosure of mcon
+    "m1.5": 0.06,        # met1 enclosure of mcon in one direction
+    "m1.6": 0.083,       # met1 area, um2
+    "via.1a": 0.15,      # via size, exact
+    "via.2": 0.17,       # via spacing
+    "via.4a": 0.055,     # met1 enclosure of via
+    "via.5a": 0.085,     # met1 enclosure of via in one direction
+    "m2.1": 0.14,        # met2 width
+    "m2.2": 0.14,        # met2 spacing
+    "m2.4": 0.055,       # met2 enclosure of via
+    "m2.5": 0.085,       # met2 enclosure of via in one direction
+    "m2.6": 0.0676,      # met2 area, um2
     "via2.1a": 0.20,     # via2 size, exact
     "via2.2": 0.20,      # via2 spacing
+    "via2.4": 0.04,      # met2 enclosure of via2
     "via2.4a": 0.085,    # met2 enclosure of via2 on one of two adjacent sides
+    "via2.5": 0.065,     # met3 enclosure of via2
+    "m3.1": 0.30,        # met3 width
+    "m3.2": 0.30,        # met3 spacing
     "via3.1": 0.20,      # via3 size, exact
     "via3.2": 0.20,      # via3 spacing
     "m4.3": 0.065,       # met4 enclosure of via3
