@@ -7,7 +7,7 @@ import klayout.db as db
 
 from .blocks import dac1
 
-CELLS = {"dac1_array": dac1.dac1_array}
+CELLS = {"dac1_array": dac1.dac1_array, "dac1": dac1.dac1}
 
 
 def build(name, folder):

@@ -1,11 +1,73 @@
-"""DAC1 capacitor array"""
+"""DAC1 capacitor array and switch array"""
+
+import dataclasses
+
+import klayout.db as db
 
 from .. import theory
-from ..primitives import cap_array
-from ..tech import mim_side
+from ..devices import mos
+from ..primitives import cap_array, guard_ring, logic
+from ..tech import LABELS, LAYERS, mim_side, nm, rule_nm
 
 UNITS, ROWS, COLUMNS = 12, 4, 6
 BITS = 16
+
+# Switches as (width per finger um, length um, fingers)
+VREFP_SWITCH = (3.0, 0.15, 12)
+VREFN_SWITCH = (3.0, 0.15, 2)
+TOP_SWITCH = (5.0, 0.15, 16)
+
+# Driver gates as (kind, options) for the logic row
+INVERTER = {"n_width": 0.42, "p_width": 0.84}
+SLOW_INVERTER = {"length": 2.0, "n_width": 0.42, "p_width": 0.42}
+NAND = {}
+
+# Floorplan in nm
+SLOT_X = 3500            # left edge of unit 0's driver
+PITCH = 15500            # unit slot pitch
+VREFP_X = 300            # VREFP switch diffusion from the slot's left edge
+SWITCH_GAP = 1870        # between the two switches' diffusions, for the bottom-plate via stack
+RAIL = 2500              # VREFP and VREFN rails on met3
+RAIL_SPACE = 600
+RAIL_GAP = 1000          # lowest joining bar to the VREFP rail
+DEVICE_GAP = 400         # VREFN rail to the switches' drain bars
+STRIP_GAP = 500          # drain bars to the substrate strip above them
+GATE_CLEAR = 4600        # row's VSS centre line to the far edge of the widest switch diffusion
+SEL_DROP = 600           # SEL pads below the row's VSS centre line
+SEL_OFFSET = -600        # SEL exit from the slot's left edge
+VREFP_GATE = 2300        # GP exit from the slot's left edge
+SOURCE_RISER = 800       # met2 from a source bar to its rail
+BOTTOM_RISER = 800       # met4 from a drain via stack to the unit's bar
+PHASE_X = (209000, 210000)   # PH1 and PH2 risers, clear of the array's met3 by capm.11
+PHASE_STEP = 1000        # PH2's run above PH1's
+TOP_X = 185000           # VX switch's diffusion, right of the VTOP bar
+TOP_GAP = 1600           # between the top-plate switches, for the VTOP via stack
+TOP_STACK_Y = 145500     # VTOP via stack inside the VTOP bar's height
+RING_WIDTH = 0.6
+LANDING = (370, 280)     # met2 under a via2 on a row track
+
+# Cut size, spacing, and enclosure by the lower and upper metal, in nm
+VIAS = {
+    1: ("via", 150, 170, 85, 85),
+    2: ("via2", 200, 200, 85, 65),
+    3: ("via3", 200, 200, 90, 65),
+    4: ("via4", 800, 800, 190, 310),
+}
+METALS = {1: "met1", 2: "met2", 3: "met3", 4: "met4", 5: "met5"}
+LEAST_AREA = {3: 240000, 4: 240000}   # nm2, m3.6 and m4.4a
+
+
+@dataclasses.dataclass
+class Block:
+    """The drawn DAC1: its cell, port boxes {net: (metal, box)}, the array, and the placed bottom-plate switch
+    boxes {unit: (VREFP diffusion, VREFN diffusion)} in nm."""
+
+    cell: db.Cell
+    pins: dict
+    array: cap_array.Array
+    switches: dict
+    ring: guard_ring.Ring
+    unit_farads: float = 0.0
 
 
 def unit_farads():
@@ -20,3 +82,264 @@ def dac1_array(layout):
     drawn = cap_array.draw(layout, "dac1_array", UNITS, ROWS, COLUMNS, side)
     drawn.unit_farads = unit_farads()
     return drawn
+
+
+def box(shapes, layer, left, bottom, right, top):
+    shape = db.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+    shapes[layer].insert(shape)
+    return shape
+
+
+def snap(value):
+    return value - value % 5
+
+
+def cut_spans(middle, count, size, space):
+    """(low, high) spans of count cuts centred on middle."""
+    width = count * size + (count - 1) * space
+    first = snap(middle - width // 2)
+    return [(first + index * (size + space), first + index * (size + space) + size) for index in range(count)]
+
+
+def pad(level, columns=1, rows=1, lowest=1, highest=5):
+    """(width, height) of the metal at level around the cuts of the vias above and below it, within a stack
+    from metal lowest to metal highest."""
+    width = height = 0
+    for via_level, enclosure_index in ((level - 1, 4), (level, 3)):
+        if not lowest <= via_level < highest:
+            continue
+        via = VIAS[via_level]
+        size, space, enclosure = via[1], via[2], via[enclosure_index]
+        width = max(width, columns * size + (columns - 1) * space + 2 * enclosure)
+        height = max(height, rows * size + (rows - 1) * space + 2 * enclosure)
+    while width * height < LEAST_AREA.get(level, 0):
+        width, height = width + 10, height + 10
+    return width, height
+
+
+def stack(shapes, x, y, lowest, highest, columns=1, rows=1):
+    """Vias from metal lowest to metal highest at (x, y), with a pad on every metal between."""
+    for level in range(lowest, highest + 1):
+        width, height = pad(level, columns, rows, lowest, highest)
+        box(shapes, METALS[level], x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
+    for level in range(lowest, highest):
+        name, size, space = VIAS[level][:3]
+        for low_x, high_x in cut_spans(x, columns, size, space):
+            for low_y, high_y in cut_spans(y, rows, size, space):
+                box(shapes, name, low_x, low_y, high_x, high_y)
+
+
+def exit_via(shapes, x, track_y):
+    """via2 from a row track up to a met3 pad, on a met2 landing that keeps m2.2 to the next track."""
+    half_width, half_height = LANDING[0] // 2, LANDING[1] // 2
+    box(shapes, "met2", x - half_width, track_y - half_height, x + half_width, track_y + half_height)
+    size = VIAS[2][1] // 2
+    box(shapes, "via2", x - size, track_y - size, x + size, track_y + size)
+    width = pad(3)[0] // 2
+    box(shapes, "met3", x - width, track_y - width, x + width, track_y + width)
+
+
+def riser(shapes, layer, x, low, high, width):
+    return box(shapes, layer, x - width // 2, low, x + width // 2, high)
+
+
+def label(layout, cell, metal, net, shape):
+    """A port label on a copy of its metal in the top cell, which is where Magic reads ports."""
+    cell.shapes(layout.layer(*LAYERS[metal])).insert(shape)
+    centre = shape.center()
+    cell.shapes(layout.layer(*LABELS[metal])).insert(db.Text(net, db.Trans(snap(centre.x), snap(centre.y))))
+
+
+def alternate(fingers):
+    """Slot nets D, S, D and so on, so that the drain bar is the nearer one."""
+    return ["D" if index % 2 == 0 else "S" for index in range(fingers + 1)]
+
+
+def driver_gates():
+    """Gates of the logic row for the 12 units, each slot's first gate at its row-local x, and the phase generator
+    at the right end."""
+    gates = []
+    for unit in range(UNITS):
+        slot = unit * PITCH
+        gates += [
+            ("inv", {"A": f"SEL{unit}", "Y": f"SELB{unit}"}, {**INVERTER, "at": slot}),
+            ("nand2", {"A": "P2D", "B": f"SEL{unit}", "Y": f"GP{unit}"}, NAND),
+            ("nand2", {"A": "P2D", "B": f"SELB{unit}", "Y": f"HOLDB{unit}"}, NAND),
+            ("nand2", {"A": f"HOLDB{unit}", "B": "P1DB", "Y": f"GN{unit}"}, NAND),
+        ]
+    gates += [
+        ("inv", {"A": "PH1", "Y": "D1B"}, SLOW_INVERTER),
+        ("inv", {"A": "D1B", "Y": "D1"}, INVERTER),
+        ("nand2", {"A": "PH1", "B": "D1", "Y": "P1DB"}, NAND),
+        ("inv", {"A": "PH2", "Y": "D2B"}, SLOW_INVERTER),
+        ("inv", {"A": "D2B", "Y": "D2"}, INVERTER),
+        ("nand2", {"A": "PH2", "B": "D2", "Y": "P2DB"}, NAND),
+        ("inv", {"A": "P2DB", "Y": "P2D"}, INVERTER),
+    ]
+    return gates
+
+
+def dac1(layout):
+    """The whole DAC1: array, switch row below it, top-plate switches at its top right, and a p-tap ring."""
+    cell = layout.create_cell("dac1")
+    shapes = {layer: cell.shapes(layout.layer(*number)) for layer, number in LAYERS.items()}
+
+    # Array with its joining bars
+    side = mim_side(unit_farads() / 2)
+    array = cap_array.draw(layout, "dac1_caps", UNITS, ROWS, COLUMNS, side, labels=False)
+    cell.insert(db.CellInstArray(array.cell.cell_index(), db.Trans()))
+    bars = {unit: array.pins[f"BOT{unit}"][1] for unit in range(UNITS)}
+    lowest = min(bar.bottom for bar in bars.values())
+
+    # Switch devices, drawn once and mirrored so their gates face the row, each with its drain bar nearest
+    vrefp_switch = mos.draw(layout, "pfet", *VREFP_SWITCH, contacts=alternate(VREFP_SWITCH[2]), tap=False,
+                            name="dac1_vrefp_switch")
+    vrefn_switch = mos.draw(layout, "nfet", *VREFN_SWITCH, contacts=alternate(VREFN_SWITCH[2]), tap=False,
+                            name="dac1_vrefn_switch")
+    far = vrefp_switch.pins["S"][1].bottom
+    vrefn_x = VREFP_X + vrefp_switch.diff.width() + SWITCH_GAP
+
+    # Reference rails over the whole switch row
+    rail_right = SLOT_X + (UNITS - 1) * PITCH + vrefn_x + vrefn_switch.diff.width()
+    vrefp = box(shapes, "met3", SLOT_X, lowest - RAIL_GAP - RAIL, rail_right, lowest - RAIL_GAP)
+    vrefn = box(shapes, "met3", SLOT_X, vrefp.bottom - RAIL_SPACE - RAIL, rail_right, vrefp.bottom - RAIL_SPACE)
+    edge = vrefn.bottom - DEVICE_GAP + far
+    row_y = edge - max(vrefp_switch.diff.height(), vrefn_switch.diff.height()) - GATE_CLEAR
+
+    # Logic row
+    gates = driver_gates()
+    row_exits = {}
+    for unit in range(UNITS):
+        slot = unit * PITCH
+        gn_x = vrefn_x + snap(vrefn_switch.pins["G"][1].center().x)
+        row_exits[f"SEL{unit}"] = [slot + SEL_OFFSET]
+        row_exits[f"GP{unit}"] = [slot + VREFP_GATE]
+        row_exits[f"GN{unit}"] = [slot + gn_x]
+    row_exits["PH1"] = [PHASE_X[0] - SLOT_X]
+    row_exits["PH2"] = [PHASE_X[1] - SLOT_X]
+    # The slow inverters' short outputs reach only the lower tracks, so their nets are placed ahead of the phases
+    order = ("P1DB", "P2D", "D1B", "D2B", "D1", "D2", "P2DB")
+    row = logic.draw(layout, "dac1_drivers", gates, nets=order, external=("P1DB", "P2D"), exits=row_exits)
+    cell.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(SLOT_X, row_y)))
+
+    def track_y(net):
+        return row_y + row.tracks[net].center().y
+
+    # Bottom-plate switches of every unit
+    pins, switches = {}, {}
+    for unit in range(UNITS):
+        slot = SLOT_X + unit * PITCH
+        placed = {}
+        for name, device, offset in (("p", vrefp_switch, VREFP_X), ("n", vrefn_switch, vrefn_x)):
+            trans = db.Trans(slot + offset, edge) * db.Trans.M0
+            cell.insert(db.CellInstArray(device.cell.cell_index(), trans))
+            placed[name] = {pin: metal_box.transformed(trans) for pin, (_, metal_box) in device.pins.items()}
+            placed[name]["diff"] = device.diff.transformed(trans)
+        switches[unit] = (placed["p"]["diff"], placed["n"]["diff"])
+
+        # Well over the VREFP switch down to the row's n-well
+        well = rule_nm("difftap.8")
+        diff = placed["p"]["diff"]
+        box(shapes, "nwell", diff.left - well, row_y + logic.HEIGHT, diff.right + well, diff.top + well)
+
+        # Drains joined, and up to the unit's bar on met4
+        drain_p, drain_n = placed["p"]["D"], placed["n"]["D"]
+        box(shapes, "met2", drain_p.right - 100, drain_p.bottom, drain_n.left + 100, drain_p.top)
+        bottom_x = snap((drain_p.right + drain_n.left) // 2)
+        bottom_y = snap(drain_p.center().y)
+        stack(shapes, bottom_x, bottom_y, 2, 4, columns=2)
+        bar = bars[unit]
+        riser(shapes, "met4", bottom_x, bottom_y, bar.top, BOTTOM_RISER)
+        reach = BOTTOM_RISER // 2 + 100
+        box(shapes, "met3", min(bar.left, bottom_x - reach), bar.bottom, max(bar.right, bottom_x + reach), bar.top)
+        for low_x, high_x in cut_spans(bottom_x, 2, 200, 200):
+            for low_y, high_y in cut_spans(bar.center().y, 1, 200, 200):
+                box(shapes, "via3", low_x, low_y, high_x, high_y)
+
+        # Sources up to their rails on met2
+        for name, rail in (("p", vrefp), ("n", vrefn)):
+            source = placed[name]["S"]
+            x = placed[name]["diff"].left + 600 if name == "p" else snap(source.center().x)
+            middle = snap(rail.center().y)
+            riser(shapes, "met2", x, source.bottom, middle + 300, SOURCE_RISER)
+            for low_x, high_x in cut_spans(x, 2, 200, 200):
+                box(shapes, "via2", low_x, middle - 100, high_x, middle + 100)
+
+        # Gates from their row tracks up on met3
+        for name, net in (("p", f"GP{unit}"), ("n", f"GN{unit}")):
+            x = SLOT_X + row_exits[net][0]
+            gate = placed[name]["G"]
+            gate_y = snap(gate.center().y)
+            exit_via(shapes, x, track_y(net))
+            riser(shapes, "met3", x, track_y(net), gate_y, pad(3)[0])
+            stack(shapes, x, gate_y, 1, 3)
+
+        # Selection input down below the row
+        x = SLOT_X + row_exits[f"SEL{unit}"][0]
+        exit_via(shapes, x, track_y(f"SEL{unit}"))
+        pins[f"SEL{unit}"] = ("met3", riser(shapes, "met3", x, row_y - SEL_DROP - 300, track_y(f"SEL{unit}"), pad(3)[0]))
+
+    # Top-plate switches, VX left and VCMI right, with VTOP between them
+    top_switch = mos.draw(layout, "nfet", *TOP_SWITCH, name="dac1_top_switch")
+    stack_y = TOP_STACK_Y
+    switch_y = stack_y - top_switch.pins["D"][1].center().y
+    placed = {}
+    for net, x in (("VX", TOP_X), ("VCMI", TOP_X + top_switch.diff.width() + 2 * (mos.TAP_GAP + mos.TAP_WIDTH) + TOP_GAP)):
+        trans = db.Trans(x, switch_y)
+        cell.insert(db.CellInstArray(top_switch.cell.cell_index(), trans))
+        placed[net] = {pin: metal_box.transformed(trans) for pin, (_, metal_box) in top_switch.pins.items()}
+    left, right = placed["VX"], placed["VCMI"]
+    box(shapes, "met2", left["D"].right - 100, left["D"].bottom, right["D"].left + 100, left["D"].top)
+    box(shapes, "met1", left["B"].right - 100, left["B"].bottom, right["B"].left + 100, left["B"].top)
+    top_x = snap((left["B"].right + right["B"].left) // 2)
+    stack(shapes, top_x, stack_y, 2, 5, columns=3)
+    vtop = array.pins["VTOP"][1]
+    box(shapes, "met5", vtop.right - 1000, vtop.bottom, top_x + pad(5, 3)[0] // 2, vtop.top)
+    pins["VX"] = ("met2", left["S"])
+    pins["VCMI"] = ("met2", right["S"])
+
+    # Phases from the row up the right side to the top-plate switch gates
+    gate_y = snap(right["G"].center().y)
+    for index, (net, target) in enumerate((("PH1", right), ("PH2", left))):
+        x = PHASE_X[index]
+        run_y = gate_y + index * PHASE_STEP
+        width = pad(3)[0]
+        exit_via(shapes, x, track_y(net))
+        pins[net] = ("met3", riser(shapes, "met3", x, track_y(net), run_y + width // 2, width))
+        target_x = snap(target["G"].center().x)
+        box(shapes, "met3", target_x - width // 2, run_y - width // 2, x + width // 2, run_y + width // 2)
+        riser(shapes, "met3", target_x, gate_y - width // 2, run_y + width // 2, width)
+        stack(shapes, target_x, gate_y, 1, 3)
+
+    # Guard ring around everything drawn
+    ring = guard_ring.draw(layout, cell.bbox(), "ptap", RING_WIDTH, name="dac1_ring")
+    cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    inside = ring.tap.enlarged(-nm(RING_WIDTH), -nm(RING_WIDTH))
+    band_left = ring.tap.left + (inside.left - ring.tap.left) // 2
+    band = inside.left - ring.tap.left
+
+    # Tie the row's VSS rail, the top-plate switch bodies and the dummies to the ring
+    rail_half = logic.RAIL // 2
+    row_left, row_right = SLOT_X - logic.GATE_SPACE // 2, SLOT_X + row.width + logic.GATE_SPACE // 2
+    box(shapes, "met1", inside.left - band // 2, row_y - rail_half, row_left + 100, row_y + rail_half)
+    box(shapes, "met1", row_right - 100, row_y - rail_half, inside.right + band // 2, row_y + rail_half)
+    box(shapes, "met1", right["B"].right - 100, right["B"].bottom, inside.right + band // 2, right["B"].top)
+    dummies = array.pins["VSS"][1]
+    stack_x = snap(band_left)
+    stack_y = snap(dummies.center().y)
+    stack(shapes, stack_x, stack_y, 1, 4)
+    box(shapes, "met4", stack_x - 300, dummies.bottom, dummies.right, dummies.top)
+
+    # Substrate strip above the switches, since the row's n-well cuts the NMOS switches off from its VSS taps
+    strip_y = edge - far + STRIP_GAP + logic.TAP // 2
+    logic.draw_rail(shapes, SLOT_X, rail_right, strip_y, "psdm")
+    box(shapes, "met1", inside.left - band // 2, strip_y - rail_half, inside.right + band // 2, strip_y + rail_half)
+
+    # Supplies and references
+    pins["VREFP"] = ("met3", vrefp)
+    pins["VREFN"] = ("met3", vrefn)
+    pins["VDD"] = ("met1", db.Box(row_left, row_y + logic.HEIGHT - rail_half, row_right, row_y + logic.HEIGHT + rail_half))
+    pins["VSS"] = ("met1", db.Box(row_left, row_y - rail_half, row_right, row_y + rail_half))
+    for net, (metal, shape) in pins.items():
+        label(layout, cell, metal, net, shape)
+    return Block(cell, pins, array, switches, ring, unit_farads())

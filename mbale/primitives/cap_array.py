@@ -93,7 +93,8 @@ def check(side, row_gap):
     return size, gap
 
 
-def draw(layout, name, units, rows, columns, side, row_gap=1.3, via_pitch=2.0, ring=True, unit_name="BOT"):
+def draw(layout, name, units, rows, columns, side, row_gap=1.3, via_pitch=2.0, ring=True, unit_name="BOT",
+         labels=True):
     """A core of columns x rows half-units of side x side um capm, ringed by dummies of the same geometry.
 
     Above its capm every half-unit, active or dummy, has the same met4, via4 and met5. VTOP leaves the core
@@ -237,7 +238,8 @@ def draw(layout, name, units, rows, columns, side, row_gap=1.3, via_pitch=2.0, r
         corner = centre(capm_box(0, 0))
         pins["VSS"] = ("met4", db.Box(corner.x - RING_BAND // 2, corner.y - RING_BAND // 2, corner.x + RING_BAND // 2, corner.y + RING_BAND // 2))
 
-    # Port labels on metal in the top cell
-    for net, (metal, box) in pins.items():
-        cell.shapes(layout.layer(*LABELS[metal])).insert(db.Text(net, db.Trans(centre(box))))
+    # Port labels on metal, left out where the array sits inside a block that labels its own ports
+    if labels:
+        for net, (metal, box) in pins.items():
+            cell.shapes(layout.layer(*LABELS[metal])).insert(db.Text(net, db.Trans(centre(box))))
     return Array(cell, pins, places, halves, dummy_boxes)

@@ -1,0 +1,108 @@
+"""DAC1 block layout"""
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from mbale.blocks import dac1
+from mbale.tech import LABELS, LAYERS
+
+SCHEMATIC = Path(__file__).resolve().parent.parent / "schematic" / "dac1.spice"
+
+
+@pytest.fixture(scope="module")
+def block():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, dac1.dac1(layout)
+
+
+def subckt(name):
+    """Ports and device lines of one subckt of the hand-written schematic."""
+    text = SCHEMATIC.read_text()
+    body = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text, re.M | re.S)
+    assert body, f"no subckt {name} in {SCHEMATIC}"
+    devices = {}
+    for line in body.group(2).splitlines():
+        if line.startswith("M"):
+            values = dict(re.findall(r"(\w+)=(\S+)", line))
+            devices[line.split()[0]] = (float(values["w"]), float(values["l"]), int(values["nf"]))
+    return body.group(1).split(), devices
+
+
+def fingers(layout, cell, diff):
+    """Gate fingers across one diffusion box: their count, total width and lengths in nm."""
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["poly"]))).merged()
+    gates = (poly & db.Region(diff)).merged()
+    boxes = [polygon.bbox() for polygon in gates.each()]
+    return len(boxes), sum(gate.height() for gate in boxes), {gate.width() for gate in boxes}
+
+
+# Ports
+
+def test_every_schematic_port_is_labelled_in_the_top_cell(block):
+    layout, drawn = block
+    ports, _ = subckt("dac1")
+    labels = set()
+    for metal in LABELS.values():
+        labels |= {shape.text.string for shape in drawn.cell.shapes(layout.layer(*metal)).each() if shape.is_text()}
+    assert labels == set(ports)
+
+
+def test_no_cell_below_the_top_carries_a_label(block):
+    layout, drawn = block
+    for index in drawn.cell.called_cells():
+        child = layout.cell(index)
+        for metal in LABELS.values():
+            assert child.shapes(layout.layer(*metal)).is_empty(), f"{child.name} holds a label"
+
+
+# Switches
+
+def test_switches_follow_unit_order_below_the_array(block):
+    _, drawn = block
+    lefts = [drawn.switches[unit][0].left for unit in range(dac1.UNITS)]
+    assert lefts == sorted(lefts) and len(set(lefts)) == dac1.UNITS
+    lowest = min(drawn.array.pins[f"BOT{unit}"][1].bottom for unit in range(dac1.UNITS))
+    assert all(max(p.top, n.top) < lowest for p, n in drawn.switches.values())
+
+
+@pytest.mark.parametrize("side, device", [(0, "MP"), (1, "MN")])
+def test_every_bottom_plate_switch_has_the_schematic_fingers_and_width(block, side, device):
+    layout, drawn = block
+    width, length, count = subckt("dac1_switch")[1][device]
+    for unit in range(dac1.UNITS):
+        found, total, lengths = fingers(layout, drawn.cell, drawn.switches[unit][side])
+        assert (found, total, lengths) == (count, round(width * 1000), {round(length * 1000)}), f"unit {unit}"
+
+
+def test_top_plate_switches_have_the_schematic_fingers_and_width(block):
+    layout, drawn = block
+    _, devices = subckt("dac1")
+    diff = db.Region(drawn.cell.begin_shapes_rec(layout.layer(*LAYERS["diff"]))).merged()
+    wide = [polygon.bbox() for polygon in diff.each() if polygon.bbox().height() == round(dac1.TOP_SWITCH[0] * 1000)]
+    assert len(wide) == 2
+    for name in ("MRESET", "MDUMP"):
+        width, length, count = devices[name]
+        for box in wide:
+            assert fingers(layout, drawn.cell, box) == (count, round(width * 1000), {round(length * 1000)})
+
+
+def test_switch_sizes_match_the_schematic():
+    _, devices = subckt("dac1_switch")
+    for name, size in (("MP", dac1.VREFP_SWITCH), ("MN", dac1.VREFN_SWITCH)):
+        width, length, count = size
+        assert devices[name] == (width * count, length, count)
+
+
+# Guard ring
+
+def test_ring_encloses_everything_else(block):
+    _, drawn = block
+    ring = drawn.ring
+    for instance in drawn.cell.each_inst():
+        if instance.cell.name != ring.cell.name:
+            assert instance.bbox().inside(ring.inner), instance.cell.name
+    assert drawn.cell.bbox() == ring.outer
