@@ -28,9 +28,12 @@ part, and its row stays in ``signoff/pending`` until it runs.
        while VTOP is held. The return edge is slowed until VTOP stays above
        -0.2 V at code 12 at ff_hot. Every charge bench integrates over whole
        clock periods.
-     - Not built yet: the ``dwa`` bench at every corner, with code 12 right
-       after code 0 and back, and the minimum of VTOP printed by the
-       ``settle`` bench.
+     - The switch cells of ``dac1`` implement the gating, and the
+       ``switch_check`` run in the DAC1 datasheet shows no overlap and a
+       turn-on delay after each phase rise on the extracted cell at ss_cold
+       (a ``signoff sim`` run, not gated in CI). Not built yet: the ``dwa``
+       bench at every corner, with code 12 right after code 0 and back, and
+       the minimum of VTOP printed by the ``settle`` bench.
    * - 2
      - Segments of two 2.85 µm by 30 µm resistors give a mid-tap 3σ of
        1.87 mV. Thirty samples estimate σ with about 13 % scatter, so most
@@ -125,7 +128,9 @@ part, and its row stays in ``signoff/pending`` until it runs.
        shared 100 Ω and the top-plate switch, and is off by more than 2.
      - low
      - The hand check uses 9.2 time constants of the whole path.
-     - Not built yet: the hand check beside the ``settle`` bench.
+     - The guide "DAC1 charge path time constant" gives 9.2 time constants
+       of the whole path from hand, schematic and extracted on-resistances.
+       Not built yet: the ``settle`` bench that it must be compared with.
    * - 11
      - The loop takes the charge of n units as n single-unit charges. If
        charge leaks through the VX switch only when many plates return at

@@ -10,6 +10,12 @@ from mbale.blocks import dac1
 
 # Layers drawn, bottom to top, as (layer/datatype, colour, stipple)
 LAYERS = [
+    ("64/20", 0xe0e0a0, 3, "nwell"),
+    ("65/20", 0x40a040, 5, "diff"),
+    ("65/44", 0x008080, 5, "tap"),
+    ("66/20", 0xd02020, 0, "poly"),
+    ("67/20", 0xa0a0ff, 5, "li1"),
+    ("68/20", 0x4040c0, 9, "met1"),
     ("69/20", 0xc0a000, 5, "met2"),
     ("70/20", 0x3060ff, 5, "met3"),
     ("89/44", 0x808080, 5, "capm"),
@@ -51,6 +57,14 @@ def main(folder):
 
     # Bottom left corner, with the tracks and the joining bars
     picture(layout, array.cell, (-2, -20, 88, 45), Path(folder) / "dac1_array_bottom.png")
+
+    # Whole DAC1, and the switches and drivers of units 0 and 1
+    layout = db.Layout()
+    layout.dbu = 0.001
+    block = dac1.dac1(layout)
+    box = block.cell.dbbox()
+    picture(layout, block.cell, (box.left, box.bottom, box.right, box.top), Path(folder) / "dac1.png")
+    picture(layout, block.cell, (1, -36, 37, -16), Path(folder) / "dac1_switches.png")
     return 0
 
 

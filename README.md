@@ -12,9 +12,15 @@ The first release builds the feedback path of the 2+1 incremental ADC of "A 2+1 
 | `mbale.devices.mim` | one `cap_mim_m3_1` with its via3 array | built; proven in `dac1_array` |
 | `mbale.primitives.cap_array` | common-centroid MIM array with a full dummy ring, sides of 6.0 µm or more | built; proven in `dac1_array` only |
 | `mbale.checks.coupling` | each unit's extracted coupling to VTOP, as the `coupling` bench of `signoff/dac1.toml` | built |
+| `mbale.devices.mos` | `nfet_01v8` and `pfet_01v8` with fingers, contacts, implants, n-well and body taps | built; test cells at four sizes of each kind in `signoff/primitives.toml`, and every transistor of `dac1` |
+| `mbale.primitives.guard_ring` | p-tap and n-well guard rings around any box | built; test cells at four sizes of each kind, and the ring of `dac1` |
+| `mbale.primitives.logic` | a row of inverters and two-input NAND gates on shared rails, wired on met2 tracks | built; proven in `dac1` only |
+| `mbale.testcells`, `schematic/primitives.py` | the primitive test cells, and their schematics written from the same size table | built |
+| `mbale.checks.switching` | overlap and turn-on delays of the DAC1 switch drivers, as the post script of the `switch_check` bench | built |
 | `dac1_array` | 12 units of two 22.25 µm half-units each (1.771 pF at low capacitors) in a 6 × 4 core inside a dummy ring | DRC, LVS and extraction clean; see the datasheet "DAC1 capacitor array" |
+| `dac1` | the array, 12 switch cells in unit order, the phase generator, the two top-plate switches and a p-tap guard ring, in 0.0399 mm² | DRC, LVS and extraction clean; its figures are not measured yet; see the datasheet "DAC1" |
 
-The `dac1` top cell with its switch array and guard ring, DAC2, the threshold ladder, the MOS device, matched pairs, mirrors, resistor strings, guard rings, the DWA pointer logic, the behavioural loop and the layout matching check are not built yet. `signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
+DAC2, the threshold ladder, matched pairs, mirrors, resistor strings, the DWA pointer logic, the behavioural loop, the benches that judge DAC1 and the layout matching check are not built yet. `signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
 
 ## Installing
 
@@ -26,6 +32,7 @@ You need these tools on your `PATH`:
 | Magic, netgen, KLayout | extraction, LVS and DRC, called by `signoff` |
 | ngspice | the benches, called by `signoff`, and the array charge tests of `make test` |
 | Python 3.10 or newer with `klayout` and `numpy` | drawing and the study |
+| `matplotlib` | the waveform picture of the DAC1 datasheet only |
 | `pytest` | the tests |
 | GNU make and `patch` | the targets below, and the planted faults |
 
@@ -37,7 +44,7 @@ To use the library from your own scripts outside this repository, install it fro
 python3 -m pip install ".[test]"
 ```
 
-This also installs `klayout`, `numpy` and `pytest`.
+This also installs `klayout`, `numpy` and `pytest`. Add `figures` in the brackets for `matplotlib`.
 
 ## Using it
 
@@ -48,7 +55,8 @@ This also installs `klayout`, `numpy` and `pytest`.
 | `make gds` | only the layouts |
 | `make signoff` | the layouts, then `signoff run` on every configuration, each with its duration |
 | `make charges` | the unit charges of the extracted DAC1 array at every corner |
-| `make figures` | the pictures of the guides in `doc/figures` |
+| `make switch-check` | the switch-level check of the DAC1 drivers on the extracted `dac1` at ss_cold, and its picture |
+| `make figures` | the layout pictures of the guides in `doc/figures` |
 | `make lock` | copies the locked specification from `../shared/lock` while you design; CI never runs it |
 
 To draw a cell in your own script:
