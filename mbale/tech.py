@@ -97,10 +97,14 @@ RULES = {
     "m3.2": 0.30,        # met3 spacing
     "via3.1": 0.20,      # via3 size, exact
     "via3.2": 0.20,      # via3 spacing
+    "via3.5": 0.09,      # met3 enclosure of via3 on one of two adjacent sides
+    "m3.6": 0.24,        # met3 area, um2
+    "m4.4a": 0.24,       # met4 area, um2
     "m4.3": 0.065,       # met4 enclosure of via3
     "via4.1": 0.80,      # via4 size, exact
     "via4.2": 0.80,      # via4 spacing
     "via4.4": 0.19,      # met4 enclosure of via4
+    "m5.3": 0.31,        # met5 enclosure of via4
     "m5.1": 1.60,        # met5 width
     "m5.2": 1.60,        # met5 spacing
     "capm.1": 1.0,       # capm width

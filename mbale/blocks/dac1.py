@@ -7,7 +7,7 @@ import klayout.db as db
 from .. import theory
 from ..devices import mos
 from ..primitives import cap_array, guard_ring, logic
-from ..tech import LABELS, LAYERS, mim_side, nm, rule_nm
+from ..tech import LABELS, LAYERS, RULES, mim_side, nm, rule_nm
 
 UNITS, ROWS, COLUMNS = 12, 4, 6
 BITS = 16
@@ -46,15 +46,21 @@ TOP_STACK_Y = 145500     # VTOP via stack inside the VTOP bar's height
 RING_WIDTH = 0.6
 LANDING = (370, 280)     # met2 under a via2 on a row track
 
-# Cut size, spacing, and enclosure by the lower and upper metal, in nm
+# Cut size, spacing, and enclosure by the lower and upper metal, by rule name
 VIAS = {
-    1: ("via", 150, 170, 85, 85),
-    2: ("via2", 200, 200, 85, 65),
-    3: ("via3", 200, 200, 90, 65),
-    4: ("via4", 800, 800, 190, 310),
+    1: ("via", "via.1a", "via.2", "via.5a", "m2.5"),
+    2: ("via2", "via2.1a", "via2.2", "via2.4a", "via2.5"),
+    3: ("via3", "via3.1", "via3.2", "via3.5", "m4.3"),
+    4: ("via4", "via4.1", "via4.2", "via4.4", "m5.3"),
 }
 METALS = {1: "met1", 2: "met2", 3: "met3", 4: "met4", 5: "met5"}
-LEAST_AREA = {3: 240000, 4: 240000}   # nm2, m3.6 and m4.4a
+LEAST_AREA = {3: "m3.6", 4: "m4.4a"}
+
+
+def via_rules(level):
+    """(layer, cut size, spacing, lower enclosure, upper enclosure) of the via above metal level, in nm."""
+    name, *rules = VIAS[level]
+    return (name, *(rule_nm(rule) for rule in rules))
 
 
 @dataclasses.dataclass
@@ -108,11 +114,12 @@ def pad(level, columns=1, rows=1, lowest=1, highest=5):
     for via_level, enclosure_index in ((level - 1, 4), (level, 3)):
         if not lowest <= via_level < highest:
             continue
-        via = VIAS[via_level]
+        via = via_rules(via_level)
         size, space, enclosure = via[1], via[2], via[enclosure_index]
         width = max(width, columns * size + (columns - 1) * space + 2 * enclosure)
         height = max(height, rows * size + (rows - 1) * space + 2 * enclosure)
-    while width * height < LEAST_AREA.get(level, 0):
+    least = round(RULES[LEAST_AREA[level]] * 1e6) if level in LEAST_AREA else 0
+    while width * height < least:
         width, height = width + 10, height + 10
     return width, height
 
@@ -123,7 +130,7 @@ def stack(shapes, x, y, lowest, highest, columns=1, rows=1):
         width, height = pad(level, columns, rows, lowest, highest)
         box(shapes, METALS[level], x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
     for level in range(lowest, highest):
-        name, size, space = VIAS[level][:3]
+        name, size, space = via_rules(level)[:3]
         for low_x, high_x in cut_spans(x, columns, size, space):
             for low_y, high_y in cut_spans(y, rows, size, space):
                 box(shapes, name, low_x, low_y, high_x, high_y)
@@ -133,7 +140,7 @@ def exit_via(shapes, x, track_y):
     """via2 from a row track up to a met3 pad, on a met2 landing that keeps m2.2 to the next track."""
     half_width, half_height = LANDING[0] // 2, LANDING[1] // 2
     box(shapes, "met2", x - half_width, track_y - half_height, x + half_width, track_y + half_height)
-    size = VIAS[2][1] // 2
+    size = via_rules(2)[1] // 2
     box(shapes, "via2", x - size, track_y - size, x + size, track_y + size)
     width = pad(3)[0] // 2
     box(shapes, "met3", x - width, track_y - width, x + width, track_y + width)
