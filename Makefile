@@ -32,10 +32,10 @@ charges: gds
 		head -n 1 build/charges/$$corner.txt; \
 	done
 
-# Switch-level check of the DAC1 drivers on the extracted cell, with its picture
-SWITCH_RUN := build/signoff/dac1.sim.switch_check/spec/switch_check/ss_cold
+# Switch-level check of the DAC1 drivers on the netlist with wire resistance, with its picture
+SWITCH_RUN := build/signoff/dac1_rc.sim.switch_check/spec/switch_check/ss_cold
 switch-check: gds
-	signoff sim signoff/dac1.toml switch_check --corner ss_cold
+	signoff sim signoff/dac1_rc.toml switch_check --corner ss_cold
 	PYTHONPATH=. $(PYTHON) doc/figures/switch_check.py $(SWITCH_RUN)/switch_check.txt doc/figures/dac1_switch_check.png
 
 # Pictures of the guides, committed with their generator

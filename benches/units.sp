@@ -1,0 +1,150 @@
+DAC1 unit and code charges read by a charge meter
+* VX is held at VCMI by an ideal source, as by an ideal integrator, and an F
+* copy of that source's current charges a linear 10 pF meter capacitor. Each
+* charge is the meter's rise over one whole period, PH2 then PH1, read at
+* the end of PH1 as the mean over a 2 ns plateau.
+.param vrefp=1.3 vrefn=0.3 vcmi=0.4
+
+* Supplies and references
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcmi vcmi 0 {vcmi}
+Vrefp refp_source 0 {vrefp}
+Rrefp refp_source vrefp 100
+Vrefn refn_source 0 {vrefn}
+Rrefn refn_source vrefn 100
+
+* Charge meter
+Vx vx 0 {vcmi}
+Fmeter 0 meter Vx 1
+Cmeter meter 0 10p
+Rmeter meter 0 1T
+
+* Clocks at 2.5 MHz with 1 ns edges and 10 ns between the phases. Both
+* falls are drawn in ten 100 ps steps, which keeps the solver's time steps
+* short while the top-plate switches turn off. With plain 1 ns ramps it
+* crossed the VX switch's turn-off in 0.3 ns steps, and single unit charges
+* moved by up to 5 fC from one solver setting to another.
+Vph1 ph1 0 PWL(0 0 10n 0 11n {vdd} 199n {vdd} 199.1n {0.9*vdd}
++ 199.2n {0.8*vdd} 199.3n {0.7*vdd} 199.4n {0.6*vdd} 199.5n {0.5*vdd}
++ 199.6n {0.4*vdd} 199.7n {0.3*vdd} 199.8n {0.2*vdd} 199.9n {0.1*vdd}
++ 200n 0 400n 0) r=0
+Vph2 ph2 0 PWL(0 0 210n 0 211n {vdd} 399n {vdd} 399.1n {0.9*vdd}
++ 399.2n {0.8*vdd} 399.3n {0.7*vdd} 399.4n {0.6*vdd} 399.5n {0.5*vdd}
++ 399.6n {0.4*vdd} 399.7n {0.3*vdd} 399.8n {0.2*vdd} 399.9n {0.1*vdd}
++ 400n 0) r=0
+
+* Units 0 to 11 alone in periods 0 to 11, codes 0 to 12 in periods 12 to 24.
+* SEL changes in the middle of the PH1 before its PH2.
+Vsel0 sel0 0 PWL(0 0 100n 0 101n {vdd} 500n {vdd} 501n 0 5300n 0 5301n {vdd})
+Vsel1 sel1 0 PWL(0 0 500n 0 501n {vdd} 900n {vdd} 901n 0 5700n 0 5701n {vdd})
+Vsel2 sel2 0 PWL(0 0 900n 0 901n {vdd} 1300n {vdd} 1301n 0 6100n 0 6101n {vdd})
+Vsel3 sel3 0 PWL(0 0 1300n 0 1301n {vdd} 1700n {vdd} 1701n 0 6500n 0 6501n {vdd})
+Vsel4 sel4 0 PWL(0 0 1700n 0 1701n {vdd} 2100n {vdd} 2101n 0 6900n 0 6901n {vdd})
+Vsel5 sel5 0 PWL(0 0 2100n 0 2101n {vdd} 2500n {vdd} 2501n 0 7300n 0 7301n {vdd})
+Vsel6 sel6 0 PWL(0 0 2500n 0 2501n {vdd} 2900n {vdd} 2901n 0 7700n 0 7701n {vdd})
+Vsel7 sel7 0 PWL(0 0 2900n 0 2901n {vdd} 3300n {vdd} 3301n 0 8100n 0 8101n {vdd})
+Vsel8 sel8 0 PWL(0 0 3300n 0 3301n {vdd} 3700n {vdd} 3701n 0 8500n 0 8501n {vdd})
+Vsel9 sel9 0 PWL(0 0 3700n 0 3701n {vdd} 4100n {vdd} 4101n 0 8900n 0 8901n {vdd})
+Vsel10 sel10 0 PWL(0 0 4100n 0 4101n {vdd} 4500n {vdd} 4501n 0 9300n 0 9301n {vdd})
+Vsel11 sel11 0 PWL(0 0 4500n 0 4501n {vdd} 4900n {vdd} 4901n 0 9700n 0 9701n {vdd})
+
+Xdut vx vcmi vrefp vrefn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ ph1 ph2 vdd vss dac1
+
+.control
+set num_threads=1
+set numdgt=12
+option klu method=gear
+save v(meter) v(vdd) v(refp_source)
++ v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5)
++ v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11)
++ v(xdut.bot0) v(xdut.bot1) v(xdut.bot2) v(xdut.bot3)
++ v(xdut.bot4) v(xdut.bot5) v(xdut.bot6) v(xdut.bot7)
++ v(xdut.bot8) v(xdut.bot9) v(xdut.bot10) v(xdut.bot11)
+tran 1n 10.2u 0 20n
+
+* Resample on a 1 ns grid, so that every window holds points. The
+* meter is flat wherever it is read, because VX is off during PH1.
+linearize
+
+* Read the meter at the end of the first PH1 and of every period
+let reading = vector(26)
+let period = 0
+while period < 26
+  let start = 195n + 400n * period
+  let window = (time ge start) and (time le start + 2n)
+  let reading[period] = mean(v(meter) * window) / mean(window)
+  let period = period + 1
+end
+
+* Charge of every period in fC, 10 pF times the meter's rise
+let charge = vector(25)
+let period = 0
+while period < 25
+  let charge[period] = 1e4 * (reading[period + 1] - reading[period])
+  let period = period + 1
+end
+
+* Charge of every period up to the end of its PH2, before the VX switch opens
+let ph2_charge = vector(25)
+let period = 0
+while period < 25
+  let start = 396n + 400n * period
+  let window = (time ge start) and (time le start + 2n)
+  let ph2_charge[period] = 1e4 * (mean(v(meter) * window) / mean(window) - reading[period])
+  let period = period + 1
+end
+
+* Units 0 to 11 first, then codes 0 to 12
+let unit_charge = charge[0,11]
+let code_charge = charge[12,24]
+let ph2_unit_charge = ph2_charge[0,11]
+let ph2_code_charge = ph2_charge[12,24]
+
+* Worst unit against the mean of the 12
+let unit_mean_fc = mean(unit_charge)
+let ratio_error_pct = 100 * vecmax(abs(unit_charge / unit_mean_fc - 1))
+
+* Distance of every selected plate from VREFP at the end of PH2
+let half = mean(v(vdd)) / 2
+let target = mean(v(refp_source))
+let plate_error_uv = 0
+let period = 0
+while period < 25
+  let start = 396n + 400n * period
+  let window = (time ge start) and (time le start + 2n)
+  let unit = 0
+  while unit < 12
+    let selected = mean(v(sel{$&unit}) * window) / mean(window)
+    if selected > half
+      let plate = mean(v(xdut.bot{$&unit}) * window) / mean(window)
+      let plate_error_uv = max(plate_error_uv, 1e6 * abs(target - plate))
+    end
+    let unit = unit + 1
+  end
+  let period = period + 1
+end
+
+print unit_mean_fc ratio_error_pct plate_error_uv
+
+* Write both sets of charges for the loop, and the same up to the end of PH2
+set charges = $curplot
+setplot new
+let unit_index = vector(12)
+let code_index = vector(13)
+let charge = {$charges}.unit_charge
+setscale unit_index
+wrdata units.txt charge
+let charge = {$charges}.code_charge
+setscale code_index
+wrdata codes.txt charge
+let charge = {$charges}.ph2_unit_charge
+setscale unit_index
+wrdata ph2_units.txt charge
+let charge = {$charges}.ph2_code_charge
+setscale code_index
+wrdata ph2_codes.txt charge
+.endc
+.end

@@ -1,0 +1,147 @@
+"""Unit charges against the MIM model"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from ..tech import MIM_CORNERS
+from ..theory import DESIGN_VREFN, DESIGN_VREFP
+from .coupling import NetlistError, element_nodes, parse_value, read_cell, read_lines
+
+UNITS = 12
+CODES = UNITS + 1
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+TOP, VX = "vtop", "VX"
+CAP_FILE = re.compile(r"parameters_cap_(nom|high|low)\.spice")
+CAP_CORNER = {"nom": "typical", "high": "high", "low": "low"}
+MICRONS = re.compile(r"([wl])=(\S+)", re.IGNORECASE)
+
+
+class ChargeError(ValueError):
+    pass
+
+
+def read_charges(path, count):
+    """The second column of a two-column wrdata file, exactly count rows."""
+    try:
+        rows = [row.split() for row in Path(path).read_text().splitlines() if row.strip()]
+    except OSError as error:
+        raise ChargeError(f"cannot read {path}: {error}") from None
+    if len(rows) != count:
+        raise ChargeError(f"{path} holds {len(rows)} rows, expected {count}")
+    values = []
+    for number, row in enumerate(rows, start=1):
+        try:
+            index, value = float(row[0]), float(row[1])
+        except (IndexError, ValueError):
+            raise ChargeError(f"{path} line {number} is not 'index charge': {' '.join(row)}") from None
+        if len(row) != 2 or index != number - 1 or not math.isfinite(value):
+            raise ChargeError(f"{path} line {number} is not 'index charge': {' '.join(row)}")
+        values.append(value)
+    return values
+
+
+def cap_corner(deck):
+    """The capacitor corner of a run, from the kit's parameter file that its deck includes."""
+    try:
+        found = set(CAP_FILE.findall(Path(deck).read_text()))
+    except OSError as error:
+        raise ChargeError(f"cannot read {deck}: {error}") from None
+    if len(found) != 1:
+        raise ChargeError(f"{deck} includes {len(found)} capacitor parameter files, expected 1")
+    return CAP_CORNER[found.pop()]
+
+
+def mim_farads(cells, corner):
+    """Model capacitance of the MIMs between VTOP and each unit's bottom plate, by unit."""
+    area_farads, delta = MIM_CORNERS[corner]
+    farads = {}
+    for number, card in read_lines(cells):
+        fields = card.split()
+        if not fields or fields[0][0] not in "xX" or MIM not in fields:
+            continue
+        sizes = dict((key.lower(), parse_value(value)) for key, value in MICRONS.findall(card))
+        if set(sizes) != {"w", "l"}:
+            raise ChargeError(f"{cells} line {number}: a MIM without both w and l")
+        nets = set(element_nodes(fields))
+        bottoms = [net for net in nets if re.fullmatch(r"bot\d+", net)]
+        if TOP not in nets or len(bottoms) != 1:
+            continue
+        unit = int(bottoms[0][3:])
+        farads[unit] = farads.get(unit, 0.0) + area_farads * (sizes["w"] + delta) * (sizes["l"] + delta)
+    missing = [unit for unit in range(UNITS) if unit not in farads]
+    if missing or len(farads) != UNITS:
+        raise ChargeError(f"{cells} has no MIM from {TOP} to bot{missing[0] if missing else '?'}")
+    return farads
+
+
+def compare(folder):
+    folder = Path(folder)
+    corner = cap_corner(folder / "run.sp")
+    mims = mim_farads(folder / "cells.spice", corner)
+    _, _, _, between = read_cell(folder / "cells.spice")
+    units = read_charges(folder / "units.txt", UNITS)
+    codes = read_charges(folder / "codes.txt", CODES)
+
+    # Model of each unit, with its wiring to VTOP and to VX, in fC
+    step = DESIGN_VREFP - DESIGN_VREFN
+    model = []
+    for unit in range(UNITS):
+        wiring = sum(between.get(frozenset((f"bot{unit}", net)), 0.0) for net in (TOP, VX))
+        model.append(1e15 * step * (mims[unit] + wiring))
+
+    # Take the code-0 charge out of every unit, as the loop does
+    offset = codes[0]
+    weights = [charge - offset for charge in units]
+    errors = [weight / expected - 1 for weight, expected in zip(weights, model)]
+    worst = max(range(UNITS), key=lambda unit: abs(errors[unit]))
+    deviations = code_deviations(units, codes)
+    widest = max(range(CODES), key=lambda code: abs(deviations[code]))
+
+    # The same before the VX switch opens at the end of PH2
+    ph2 = code_deviations(read_charges(folder / "ph2_units.txt", UNITS), read_charges(folder / "ph2_codes.txt", CODES))
+    ph2_widest = max(range(CODES), key=lambda code: abs(ph2[code]))
+    return corner, model, weights, errors, worst, deviations[widest], ph2[ph2_widest], offset
+
+
+def code_deviations(units, codes):
+    """Each code's charge less the code-0 charge and less its units 0 to n - 1, each without the code-0 charge."""
+    offset = codes[0]
+    return [codes[code] - offset - sum(charge - offset for charge in units[:code]) for code in range(CODES)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m mbale.checks.unit_model",
+        description="Compares the unit charges of a units run with 2 Ca (w + dw)(l + dw) plus each unit's wiring.",
+    )
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="the run folder (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if not arguments.folder:
+        parser.error("give the run folder or set SIGNOFF_DIR")
+
+    try:
+        corner, model, weights, errors, worst, deviation, ph2_deviation, offset = compare(arguments.folder)
+    except (ChargeError, NetlistError) as error:
+        print(f"unit_model FAIL: {error}")
+        return 2
+
+    # Print one row per unit, then the figures
+    print(f"capacitor corner {corner}")
+    print(f"{'unit':>4}  {'model_fc':>10}  {'measured_fc':>11}  {'error_ppm':>9}")
+    for unit in range(UNITS):
+        print(f"{unit:>4}  {model[unit]:10.3f}  {weights[unit]:11.3f}  {1e6 * errors[unit]:9.1f}")
+    print(f"offset_fc = {offset:.4f}")
+    print(f"model_error_pct = {100 * errors[worst]:.5f}")
+    print(f"code_deviation_fc = {deviation:.4f}")
+    print(f"ph2_code_deviation_fc = {ph2_deviation:.4f}")
+    print(f"worst unit {worst}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,188 @@
+"""Units and settle benches on an ideal DAC1"""
+
+import math
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+STANDIN = ROOT / "tests" / "cases" / "units" / "ideal_dac1.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+UNIT = 1e-12
+STEP = 1.0                  # VREFP - VREFN
+REFERENCE_OHMS = 100.0
+SWITCH_OHMS = 1.0           # ron of the stand-in's switches
+PH2_ON_NS = 210.5           # PH2 crosses the switches' 0.9 V threshold
+PLATE_READ_NS = 397.0       # middle of the bench's window at the end of PH2
+
+
+class Run:
+    def __init__(self, returncode, output, folder):
+        self.returncode = returncode
+        self.output = output
+        self.folder = folder
+        self.figures = {}
+        for line in output.splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                self.figures[match.group(1)] = float(match.group(2))
+
+    def charges(self, name):
+        rows = (self.folder / name).read_text().split("\n")
+        return [float(row.split()[1]) for row in rows if row.strip()]
+
+
+def run_bench(bench, folder, caps=None, rises=None, top=1.0, options=None, standin=STANDIN):
+    """Run a bench deck on the stand-in, as signoff would with the cell in place of the extracted dac1."""
+    caps = caps or [UNIT] * 12
+    rises = rises or [1.0] * 12
+    lines = (BENCHES / bench).read_text().splitlines()
+    parameters = [".param vdd=1.8", f".param top={top}"]
+    parameters += [f".param cap{unit}={value}" for unit, value in enumerate(caps)]
+    parameters += [f".param rise{unit}={value}" for unit, value in enumerate(rises)]
+    body = lines[1:]
+
+    # Add solver options after the bench's own
+    if options:
+        index = next(number for number, line in enumerate(body) if line.startswith("option "))
+        body.insert(index + 1, f"option {options}")
+    deck = [lines[0], *parameters, f".include {standin}", *body]
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+
+    print(f"running {bench} in {folder}")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    return Run(done.returncode, done.stdout + done.stderr, folder)
+
+
+def ratio_error_pct(caps):
+    mean = sum(caps) / len(caps)
+    return 100 * max(abs(value / mean - 1) for value in caps)
+
+
+def failed(run, figure):
+    return run.returncode != 0 or figure not in run.figures
+
+
+# Meter proof on capacitors of exactly 1.02 times the reference
+@pytest.mark.parametrize("options", [None, "reltol=1e-5 maxord=1"])
+def test_meter_reads_two_percent(tmp_path, options):
+    caps = [UNIT] * 12
+    caps[3] = 1.02 * UNIT
+    run = run_bench("units.sp", tmp_path, caps=caps, options=options)
+    assert run.returncode == 0, run.output[-2000:]
+    units = run.charges("units.txt")
+    assert len(units) == 12
+    reference = sum(units[:3] + units[4:]) / 11
+    assert units[3] / reference == pytest.approx(1.02, abs=10e-6)
+    assert reference == pytest.approx(1e15 * UNIT * STEP, rel=10e-6)
+    assert run.figures["ratio_error_pct"] == pytest.approx(ratio_error_pct(caps), rel=1e-4)
+
+
+def test_codes_are_sums_of_units(tmp_path):
+    caps = [UNIT * (1 + 0.01 * unit) for unit in range(12)]
+    run = run_bench("units.sp", tmp_path, caps=caps)
+    assert run.returncode == 0, run.output[-2000:]
+    codes = run.charges("codes.txt")
+    before = run.charges("ph2_codes.txt")
+    assert len(codes) == len(before) == 13
+    for code, (charge, early) in enumerate(zip(codes, before)):
+        expected = 1e15 * STEP * sum(caps[:code])
+        assert charge == pytest.approx(expected, abs=1e-5 * 1e15 * UNIT + 1e-5 * expected)
+        assert early == pytest.approx(expected, abs=1e-5 * 1e15 * UNIT + 1e-5 * expected)
+
+
+# The worst unit is found wherever it sits and whichever way it errs
+@pytest.mark.parametrize("high, low", [(0, 11), (11, 0), (2, 9), (9, 2)])
+def test_worst_unit_in_either_order(tmp_path, high, low):
+    caps = [UNIT] * 12
+    caps[high] = 1.01 * UNIT
+    caps[low] = 0.98 * UNIT
+    run = run_bench("units.sp", tmp_path, caps=caps)
+    assert run.figures["ratio_error_pct"] == pytest.approx(ratio_error_pct(caps), rel=1e-4)
+
+
+def test_ratio_error_just_past_the_limit(tmp_path):
+    # A unit 0.2 % over the others' mean sits just past 0.2 % when taken against all 12
+    caps = [UNIT] * 12
+    caps[5] = 1.00219 * UNIT
+    run = run_bench("units.sp", tmp_path, caps=caps)
+    assert run.figures["ratio_error_pct"] == pytest.approx(ratio_error_pct(caps), rel=1e-3)
+    assert run.figures["ratio_error_pct"] > 0.2
+
+
+# Plate settling error against a single RC by hand
+@pytest.mark.parametrize("slow", [0, 11])
+def test_plate_error_of_a_slow_switch(tmp_path, slow):
+    rises = [1.0] * 12
+    rises[slow] = 100e3
+    run = run_bench("units.sp", tmp_path, rises=rises)
+    tau_ns = (rises[slow] + SWITCH_OHMS + REFERENCE_OHMS) * UNIT * 1e9
+    expected_uv = 1e6 * STEP * math.exp(-(PLATE_READ_NS - PH2_ON_NS) / tau_ns)
+    assert run.figures["plate_error_uv"] == pytest.approx(expected_uv, rel=0.01)
+
+
+def test_plate_error_of_ideal_switches(tmp_path):
+    run = run_bench("units.sp", tmp_path)
+    assert 0 <= run.figures["plate_error_uv"] < 1
+
+
+# Refused inputs
+def test_units_fails_on_a_cell_without_its_ports(tmp_path):
+    standin = tmp_path / "short.spice"
+    standin.write_text(STANDIN.read_text().replace(" SEL11 PH1", " PH1", 1))
+    run = run_bench("units.sp", tmp_path, standin=standin)
+    assert failed(run, "ratio_error_pct")
+
+
+def test_units_fails_on_a_missing_cell(tmp_path):
+    run = run_bench("units.sp", tmp_path, standin=tmp_path / "absent.spice")
+    assert failed(run, "ratio_error_pct")
+
+
+def test_settle_fails_on_a_missing_cell(tmp_path):
+    run = run_bench("settle.sp", tmp_path, standin=tmp_path / "absent.spice")
+    assert failed(run, "settle_ns")
+
+
+# Settling against 9.2 time constants of the whole path
+@pytest.mark.parametrize("rise, top", [(1199.0, 99.0), (1199.0, 399.0), (5999.0, 99.0)])
+def test_settle_time_against_the_time_constant(tmp_path, rise, top):
+    run = run_bench("settle.sp", tmp_path, rises=[rise] * 12, top=top)
+    ohms = REFERENCE_OHMS + (rise + SWITCH_OHMS) / 12 + top + SWITCH_OHMS
+    tau_ns = ohms * 12 * UNIT * 1e9
+    expected = PH2_ON_NS - 210.0 + math.log(1e4) * tau_ns
+    assert run.figures["settle_ns"] == pytest.approx(expected, rel=0.02)
+    assert run.figures["ph2_charge_fc"] == pytest.approx(12e3 * STEP, rel=10e-6)
+
+
+def test_settle_time_just_past_the_limit(tmp_path):
+    # 22.2 ns of time constant puts 9.2 of them just past 200 ns
+    rise = 12 * (22.2e-9 / (12 * UNIT) - REFERENCE_OHMS - 2 * SWITCH_OHMS) - SWITCH_OHMS
+    run = run_bench("settle.sp", tmp_path, rises=[rise] * 12)
+    expected = PH2_ON_NS - 210.0 + math.log(1e4) * 22.2
+    assert run.figures["settle_ns"] == pytest.approx(expected, rel=0.02)
+    assert run.figures["settle_ns"] > 200
+
+
+def test_vtop_dip_just_past_the_limit(tmp_path):
+    # 10 pF units slow the dip's decay against the bench's grid
+    top = 155.0
+    run = run_bench("settle.sp", tmp_path, caps=[10 * UNIT] * 12, top=top)
+    ohms = REFERENCE_OHMS + SWITCH_OHMS / 12 + top + SWITCH_OHMS
+    expected = 0.4 - STEP * (top + SWITCH_OHMS) / ohms
+    assert expected < -0.2
+    assert run.figures["vtop_min_v"] == pytest.approx(expected, abs=3e-3)
+    assert run.figures["vtop_min_v"] < -0.2
+
+
+def test_vtop_dip_when_the_plates_return(tmp_path):
+    # A slow top-plate path keeps the dip's decay long against the bench's 0.05 ns grid
+    top = 999.0
+    run = run_bench("settle.sp", tmp_path, top=top)
+    ohms = REFERENCE_OHMS + SWITCH_OHMS / 12 + top + SWITCH_OHMS
+    expected = 0.4 - STEP * (top + SWITCH_OHMS) / ohms
+    assert run.figures["vtop_min_v"] == pytest.approx(expected, rel=0.01)
