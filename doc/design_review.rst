@@ -31,9 +31,12 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - The switch cells of ``dac1`` implement the gating, and the
        ``switch_check`` run in the DAC1 datasheet shows no overlap and a
        turn-on delay after each phase rise on the extracted cell at ss_cold
-       (a ``signoff sim`` run, not gated in CI). Not built yet: the ``dwa``
-       bench at every corner, with code 12 right after code 0 and back, and
-       the minimum of VTOP printed by the ``settle`` bench.
+       (a ``signoff sim`` run, not gated in CI). CI: the ``vtop_min`` row of
+       ``signoff run signoff/dac1.toml``, the lowest VTOP of the ``settle``
+       bench over a whole period at code 12, at every corner. The ``units``
+       bench reads every charge over whole periods. Not built yet: the
+       ``dwa`` bench at every corner, with code 12 right after code 0 and
+       back.
    * - 2
      - Segments of two 2.85 µm by 30 µm resistors give a mid-tap 3σ of
        1.87 mV. Thirty samples estimate σ with about 13 % scatter, so most
@@ -50,8 +53,11 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - One transient selects each unit in its own PH2 and measures all 12
        charges, and the INL loop runs as that bench's post script. CI prints
        the duration of every signoff run.
-     - CI: the duration that ``make signoff`` prints for every
-       configuration. Not built yet: the ``units`` bench that uses it.
+     - CI: the ``units`` bench, one transient of 25 periods per corner and
+       sample, and the duration that ``make signoff`` prints for every
+       configuration. One run takes about a minute on the extracted cell,
+       not the 10 s of the plan (DAC1 datasheet, Sign-off). Not built yet:
+       the INL loop as its post script.
    * - 4
      - A budget that counts only the input capacitor gives 0.74 LSB rms of
        noise at 16 bits with the first 6.4 pF plan, because DAC1's units are
@@ -84,8 +90,8 @@ part, and its row stays in ``signoff/pending`` until it runs.
        (the ``coupling`` bench), and ``tests/test_layout.py`` in ``make
        test``, which checks that no met2 lies under met5 or a top plate. By
        hand: ``make charges``, the ``array_charge`` bench at every corner (the
-       DAC1 array datasheet). Not built yet: the ``units`` bench at ff_cold
-       and ff_hot.
+       DAC1 array datasheet). CI: the ``unit_ratio_error`` row of the
+       ``units`` bench at every corner, ff_cold and ff_hot among them.
    * - 6
      - DAC1's charge is one-sided, so a loop that models a DAC of n - 6 models
        a circuit that is not built. Equation (9) prints the step as Vref/8,
@@ -114,8 +120,8 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - medium
      - Both half-units of the faulty unit are drawn 2 % long in one side, so
        the unit is 2 % large and its ratio error about 1.8 %.
-     - Not built yet: fault ``cap_2pct_large`` on ``lvs`` and on
-       ``spec:unit_ratio_error``.
+     - CI: the faults ``cap_2pct_large_lvs`` and ``cap_2pct_large_ratio``
+       of ``signoff/dac1.toml``, both from ``cap_2pct_large.patch``.
    * - 9
      - INL judged on constant inputs contains the loop's own quantization
        error, up to 0.46 LSB at 18 bits, even with ideal units.
@@ -130,7 +136,11 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - The hand check uses 9.2 time constants of the whole path.
      - The guide "DAC1 charge path time constant" gives 9.2 time constants
        of the whole path from hand, schematic and extracted on-resistances.
-       Not built yet: the ``settle`` bench that it must be compared with.
+       CI: the ``settling`` row of the ``settle`` bench, and
+       ``tests/test_benches.py``, which checks the bench's figure against
+       9.2 time constants of an ideal whole path in ``make test``. By hand:
+       the comparison of one corner's ``settle`` figure with the extracted
+       on-resistances in that guide.
    * - 11
      - The loop takes the charge of n units as n single-unit charges. If
        charge leaks through the VX switch only when many plates return at
@@ -177,9 +187,14 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - Charges are read as the voltage of a linear meter capacitor fed by an
        F copy of the holding source's current, averaged on plateaus with
        vector masks.
-     - Not built yet: the ``units`` bench and its method check on ideal
-       capacitors of ratio 1.02 within 10 ppm. The ``array_charge`` bench of
-       the array uses an AC run instead and gates nothing.
+     - CI: ``tests/test_benches.py`` runs the ``units`` deck on ideal
+       capacitors with one unit of exactly 1.02 times the others, under two
+       solver settings, and reads 1.0200 within 10 ppm. The ``array_charge``
+       bench of the array uses an AC run instead and gates nothing. The
+       deck draws the falls of both phases in 100 ps steps, because with
+       plain 1 ns ramps the solver stepped across the VX switch's turn-off
+       and single unit charges moved by up to 5 fC between solver settings
+       (DAC1 datasheet).
    * - 15
      - A method check that expects a unit drawn 2 % larger to read 1.0200
        fails for a correct meter, because the model's dw makes that unit only
@@ -189,8 +204,11 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - The meter is proven on ideal capacitors. Drawn units are compared with
        2·Ca·(w + dw)(l + dw) plus their extracted coupling.
      - By hand: the hand check of unit 0 at three corners in the DAC1 array
-       datasheet, against ``make charges``. Not built yet: the same check
-       beside the ``units`` bench.
+       datasheet, against ``make charges``. CI: the post script
+       ``mbale.checks.unit_model`` of the ``units`` bench prints each run's
+       worst distance of a unit from 2·Ca·(w + dw)(l + dw) plus its
+       extracted wiring, and ``tests/test_unit_model.py`` checks it against
+       hand values.
    * - 16
      - A DWA register that takes the code on the PH1 edge on which the
        quantizer latches registers the previous decision. DAC2's first-order
@@ -208,7 +226,10 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - medium
      - A period is PH2 then PH1, read at the end of PH1, and the settling
        error of the transfer is printed at the end of PH2.
-     - Not built yet: the code charges of the ``units`` bench.
+     - CI: the ``units`` bench reads codes 0 to 12 at the end of PH1 and
+       prints the worst settling error of a selected plate at the end of
+       PH2, and its post script prints the widest deviation of a code from
+       the sum of its units.
    * - 18
      - A layout mutation that escaped one review could never be shown caught,
        because the next review draws a new seed. Five of seven escaped: a
@@ -221,9 +242,10 @@ part, and its row stays in ``signoff/pending`` until it runs.
        caught by ``tests/test_layout.py`` on the patched copy. Those tests
        read the centroids, the ring and the half-unit sizes from the records
        that the drawing code returns, and only the route rule from the drawn
-       shapes. Not built yet: ``mbale.checks.matching``, which reads all of
-       them from the GDS, and the ``units`` bench, which sees a large unit
-       in its charge.
+       shapes. CI: the half-unit drawn 1 % large is also planted by
+       ``half_unit_1pct_large.patch`` and caught by ``spec:unit_ratio_error``.
+       Not built yet: ``mbale.checks.matching``, which reads all of them from
+       the GDS.
    * - 19
      - The coupling check passed a netlist with a unit missing, with a unit
        listed twice, with every coupling at zero or negative, and with
@@ -236,5 +258,5 @@ part, and its row stays in ``signoff/pending`` until it runs.
        each, and the ``coupling`` bench in ``signoff run``.
 
 Cases 11 and 12 come from the second review, and cases 13 to 19 from the
-review of the drawn array. Cases 11, 12 and 14 to 17 could not be
-simulated, because the parts they concern are not built yet.
+review of the drawn array. Cases 11, 12 and 16 could not be simulated yet,
+because the parts they concern are not built.

@@ -17,10 +17,11 @@ The first release builds the feedback path of the 2+1 incremental ADC of "A 2+1 
 | `mbale.primitives.logic` | a row of inverters and two-input NAND gates on shared rails, wired on met2 tracks | built; proven in `dac1` only |
 | `mbale.testcells`, `schematic/primitives.py` | the primitive test cells, and their schematics written from the same size table | built |
 | `mbale.checks.switching` | overlap and turn-on delays of the DAC1 switch drivers, as the post script of the `switch_check` bench | built |
+| `mbale.checks.unit_model` | each DAC1 unit's charge against 2·Ca·(w + dw)(l + dw) plus its wiring, and each code's deviation from the sum of its units, as the post script of the `units` bench | built |
 | `dac1_array` | 12 units of two 22.25 µm half-units each (1.771 pF at low capacitors) in a 6 × 4 core inside a dummy ring | DRC, LVS and extraction clean; see the datasheet "DAC1 capacitor array" |
-| `dac1` | the array, 12 switch cells in unit order, the phase generator, the two top-plate switches and a p-tap guard ring, in 0.0399 mm² | DRC, LVS and extraction clean; its figures are not measured yet; see the datasheet "DAC1" |
+| `dac1` | the array, 12 switch cells in unit order, the phase generator, the two top-plate switches and a p-tap guard ring, in 0.0399 mm² | DRC, LVS and extraction clean; unit ratio rows met at every corner and in 30 samples, settling and VTOP rows at every corner; the DWA and INL rows are open; see the datasheet "DAC1" |
 
-DAC2, the threshold ladder, matched pairs, mirrors, resistor strings, the DWA pointer logic, the behavioural loop, the benches that judge DAC1 and the layout matching check are not built yet. `signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
+DAC2, the threshold ladder, matched pairs, mirrors, resistor strings, the DWA pointer logic and its co-simulation bench, the behavioural loop and the layout matching check are not built yet. `signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
 
 ## Installing
 
@@ -30,7 +31,7 @@ You need these tools on your `PATH`:
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
 | Magic, netgen, KLayout | extraction, LVS and DRC, called by `signoff` |
-| ngspice | the benches, called by `signoff`, and the array charge tests of `make test` |
+| ngspice | the benches, called by `signoff`, and the bench tests of `make test` |
 | Python 3.10 or newer with `klayout` and `numpy` | drawing and the study |
 | `matplotlib` | the waveform picture of the DAC1 datasheet only |
 | `pytest` | the tests |
@@ -55,7 +56,7 @@ This also installs `klayout`, `numpy` and `pytest`. Add `figures` in the bracket
 | `make gds` | only the layouts |
 | `make signoff` | the layouts, then `signoff run` on every configuration, each with its duration |
 | `make charges` | the unit charges of the extracted DAC1 array at every corner |
-| `make switch-check` | the switch-level check of the DAC1 drivers on the extracted `dac1` at ss_cold, and its picture |
+| `make switch-check` | the switch-level check of the DAC1 drivers at ss_cold on `dac1` extracted with wire resistance (`signoff/dac1_rc.toml`), and its picture |
 | `make figures` | the layout pictures of the guides in `doc/figures` |
 | `make lock` | copies the locked specification from `../shared/lock` while you design; CI never runs it |
 

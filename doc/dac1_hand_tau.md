@@ -82,9 +82,9 @@ The hand thresholds are within 14 mV of the operating point of the schematic dec
 The `switch_resistance` bench holds two copies of `dac1` in DC, one in PH2 with every unit selected and one in PH1. It forces bottom plate 0 and VTOP of each copy 10 mV off their settled values and divides 10 mV by the current. The references are ideal sources there, so the readings hold the switch alone. Both switch gates read 0 V and VDD at every corner, as in operation. You run it on the schematic and on the extracted cell with
 
     signoff sim signoff/dac1.toml switch_resistance --corner tt,ss_cold,ss_hot --schematic --out FOLDER
-    signoff sim signoff/dac1.toml switch_resistance --corner tt,ss_cold,ss_hot --out FOLDER
+    signoff sim signoff/dac1_rc.toml switch_resistance --corner tt,ss_cold,ss_hot --out FOLDER
 
-The first takes about 4 s and the second about 62 s, most of it for the extraction. Give each its own `--out` folder, because without it both write to the same folder and must not run at the same time. Note that a deck taken out of the run folder must be run with the tool's ngspice start-up file (it sets `ngbehavior=hsa`), because without it the same schematic deck reads MP = 246.20 Ω and MN = 215.23 Ω at ss_cold. The extracted netlist matched the schematic in LVS in that run, with 144 pfet and 24 nfet fingers of w = 3 and 32 nfet fingers of w = 5.
+The first takes about 4 s and the second about 62 s, most of it for the extraction. The extracted column below is the netlist with Magic's wire resistance, which `signoff/dac1.toml` extracted when these runs were made. Sign-off now extracts `dac1` with capacitance only, and on that netlist (`signoff sim signoff/dac1.toml switch_resistance`) the switches read within 1 % of the schematic column, for example MP 264.87 Ω, MN 194.37 Ω and MDUMP 18.07 Ω at ss_cold. Give each its own `--out` folder, because without it both write to the same folder and must not run at the same time. Note that a deck taken out of the run folder must be run with the tool's ngspice start-up file (it sets `ngbehavior=hsa`), because without it the same schematic deck reads MP = 246.20 Ω and MN = 215.23 Ω at ss_cold. The extracted netlist matched the schematic in LVS in that run, with 144 pfet and 24 nfet fingers of w = 3 and 32 nfet fingers of w = 5.
 
 | Switch | Corner | Hand (Ω) | Schematic (Ω) | Extracted (Ω) |
 |---|---|---|---|---|
@@ -132,6 +132,14 @@ The capacitance per unit is two half-units, C = Ca (22.25 µm + dw)², plus the 
 
 Every estimate meets the 50 ns target. The worst case by hand is 37.67 ns and on the schematic 38.65 ns, both in PH1 at ss_hot, with more than 11 ns to spare. The worst case on the extracted cell is also PH1 at ss_hot, at 48.41 ns, which leaves only 1.59 ns. PH2 on the extracted cell needs 47.12 ns at ss_cold and 47.13 ns at ss_hot. In that extracted PH1 path at ss_hot, the reference resistance is 53 % of R, MRESET 25 % and MN/12 21 %. Every estimate here is also well inside the 200 ns limit of the settling row of the sign-off.
 
+## Against the settle bench
+
+The `settle` bench of the DAC1 datasheet steps all 12 units at once and reads the time until the charge into VX stays within 0.01 % of its value at the end of PH2. In the `signoff run signoff/dac1.toml` of the datasheet it reads 48.75 ns at ss_cold, on the netlist with capacitance only. On that netlist MP is 264.87 Ω and MDUMP 18.07 Ω at ss_cold, and the `units` bench reads 2345.1 fC per unit, so
+
+τ = (100 Ω + 264.87 Ω / 12 + 18.07 Ω) · 12 · 2.3451 pF = 3.944 ns, and 9.2 τ = 36.3 ns.
+
+Adding the 2.55 ns from PH2's rise to MP's turn-on on that netlist gives 38.9 ns, which is 20 % short of the bench. The bench is longer because the start of the step is a slew. The 12 plates draw their first current through the shared 100 Ω, which pulls VREFP down until MP's source-to-gate voltage is close to its threshold of about 1.02 V, so the plates move at a rate set by MP's current near threshold until VREFP recovers. A copy of the ss_cold run with VREFP written out shows VREFP at 1.11 V 4 ns after the PH2 edge and still below 1.16 V 15 ns after it, while the plates climb from 0.3 V to 1.0 V. A factor of 2 or an edge taken on the wrong phase would show as a far larger difference. `tests/test_benches.py` makes the same comparison on an ideal path with linear switches, where the bench's figure must lie within 2 % of 9.2 τ after the switch turns on.
+
 ## Limits of the estimate
 
-The on-resistances are small-signal values at the settled bias. Early in the step MP sees up to 1 V across it and the plate voltages move, so the first part of the transient is not exponential, and the 9.2 τ figure applies to the tail. The estimate also leaves out the turn-on delay of the phase logic, the gate edges, the finite bandwidth of the integrator that holds VX, the capacitance of the extracted wiring and mismatch. The `settle` bench on the extracted `dac1` must still confirm the figure.
+The on-resistances are small-signal values at the settled bias. Early in the step MP sees up to 1 V across it and the plate voltages move, so the first part of the transient is not exponential, and the 9.2 τ figure applies to the tail. The estimate also leaves out the turn-on delay of the phase logic, the gate edges, the finite bandwidth of the integrator that holds VX, the capacitance of the extracted wiring and mismatch. The `settle` bench measures the whole step, as above.
