@@ -133,5 +133,23 @@ def test_unit_without_a_mim_fails(tmp_path, capsys):
     assert figures(folder, capsys)[0] == 2
 
 
+def test_unit_past_the_count_fails(tmp_path, capsys):
+    folder = case(tmp_path)
+    cells = folder / "cells.spice"
+    cells.write_text(cells.read_text().replace(".ends dac1", "X99 vtop bot12 sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n.ends dac1"))
+    assert figures(folder, capsys)[0] == 2
+    assert "bot12" in capsys.readouterr().out
+
+
+def test_pieces_of_a_net_count_as_the_net(tmp_path, capsys):
+    # Magic names the pieces of a net with resistance NET__..., as in an rc netlist
+    folder = case(tmp_path)
+    cells = folder / "cells.spice"
+    cells.write_text(cells.read_text().replace("X0 vtop bot0 ", "X0 vtop__a_1 bot0__a_2 "))
+    status, found = figures(folder, capsys)
+    assert status == 0
+    assert found["model_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
 def test_missing_folder_fails(tmp_path, capsys):
     assert figures(tmp_path / "absent", capsys)[0] == 2

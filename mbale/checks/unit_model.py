@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..tech import MIM_CORNERS
 from ..theory import DESIGN_VREFN, DESIGN_VREFP
-from .coupling import NetlistError, element_nodes, parse_value, read_cell, read_lines
+from .coupling import NetlistError, element_nodes, net_of, parse_value, read_cell, read_lines
 
 UNITS = 12
 CODES = UNITS + 1
@@ -66,15 +66,18 @@ def mim_farads(cells, corner):
         sizes = dict((key.lower(), parse_value(value)) for key, value in MICRONS.findall(card))
         if set(sizes) != {"w", "l"}:
             raise ChargeError(f"{cells} line {number}: a MIM without both w and l")
-        nets = set(element_nodes(fields))
+        nets = {net_of(node) for node in element_nodes(fields)}
         bottoms = [net for net in nets if re.fullmatch(r"bot\d+", net)]
         if TOP not in nets or len(bottoms) != 1:
             continue
         unit = int(bottoms[0][3:])
         farads[unit] = farads.get(unit, 0.0) + area_farads * (sizes["w"] + delta) * (sizes["l"] + delta)
+    beyond = sorted(unit for unit in farads if unit >= UNITS)
+    if beyond:
+        raise ChargeError(f"{cells} has a MIM from {TOP} to bot{beyond[0]}, past the {UNITS} units")
     missing = [unit for unit in range(UNITS) if unit not in farads]
-    if missing or len(farads) != UNITS:
-        raise ChargeError(f"{cells} has no MIM from {TOP} to bot{missing[0] if missing else '?'}")
+    if missing:
+        raise ChargeError(f"{cells} has no MIM from {TOP} to bot{missing[0]}")
     return farads
 
 
