@@ -3,16 +3,16 @@ DAC1 unit and code charges read by a charge meter
 * copy of that source's current charges a linear 10 pF meter capacitor. Each
 * charge is the meter's rise over one whole period, PH2 then PH1, read at
 * the end of PH1 as the mean over a 2 ns plateau.
-.param vrefp=1.3 vrefn=0.3 vcmi=0.4
+.param vrefp=1.3 vrefn=0.3 vcmi=0.4 rref=100
 
 * Supplies and references
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcmi vcmi 0 {vcmi}
 Vrefp refp_source 0 {vrefp}
-Rrefp refp_source vrefp 100
+Rrefp refp_source vrefp {rref}
 Vrefn refn_source 0 {vrefn}
-Rrefn refn_source vrefn 100
+Rrefn refn_source vrefn {rref}
 
 * Charge meter
 Vx vx 0 {vcmi}
@@ -21,18 +21,13 @@ Cmeter meter 0 10p
 Rmeter meter 0 1T
 
 * Clocks at 2.5 MHz with 1 ns edges and 10 ns between the phases. Both
-* falls are drawn in ten 100 ps steps, which keeps the solver's time steps
-* short while the top-plate switches turn off. With plain 1 ns ramps it
-* crossed the VX switch's turn-off in 0.3 ns steps, and single unit charges
-* moved by up to 5 fC from one solver setting to another.
-Vph1 ph1 0 PWL(0 0 10n 0 11n {vdd} 199n {vdd} 199.1n {0.9*vdd}
-+ 199.2n {0.8*vdd} 199.3n {0.7*vdd} 199.4n {0.6*vdd} 199.5n {0.5*vdd}
-+ 199.6n {0.4*vdd} 199.7n {0.3*vdd} 199.8n {0.2*vdd} 199.9n {0.1*vdd}
-+ 200n 0 400n 0) r=0
-Vph2 ph2 0 PWL(0 0 210n 0 211n {vdd} 399n {vdd} 399.1n {0.9*vdd}
-+ 399.2n {0.8*vdd} 399.3n {0.7*vdd} 399.4n {0.6*vdd} 399.5n {0.5*vdd}
-+ 399.6n {0.4*vdd} 399.7n {0.3*vdd} 399.8n {0.2*vdd} 399.9n {0.1*vdd}
-+ 400n 0) r=0
+* falls are drawn in five 200 ps steps, which keeps the solver's time steps
+* short while the top-plate switches turn off. With plain 1 ns ramps single
+* unit charges moved by several fC from one solver setting to another.
+Vph1 ph1 0 PWL(0 0 10n 0 11n {vdd} 199n {vdd} 199.2n {0.8*vdd}
++ 199.4n {0.6*vdd} 199.6n {0.4*vdd} 199.8n {0.2*vdd} 200n 0 400n 0) r=0
+Vph2 ph2 0 PWL(0 0 210n 0 211n {vdd} 399n {vdd} 399.2n {0.8*vdd}
++ 399.4n {0.6*vdd} 399.6n {0.4*vdd} 399.8n {0.2*vdd} 400n 0) r=0
 
 * Units 0 to 11 alone in periods 0 to 11, codes 0 to 12 in periods 12 to 24.
 * SEL changes in the middle of the PH1 before its PH2.
@@ -63,7 +58,10 @@ save v(meter) v(vdd) v(refp_source)
 + v(xdut.bot0) v(xdut.bot1) v(xdut.bot2) v(xdut.bot3)
 + v(xdut.bot4) v(xdut.bot5) v(xdut.bot6) v(xdut.bot7)
 + v(xdut.bot8) v(xdut.bot9) v(xdut.bot10) v(xdut.bot11)
-tran 1n 10.2u 0 20n
+* Steps of at most 2 ns, because the plates settle over most of each phase
+* at the slow corners, and longer steps left several ppm of the full-scale
+* charge unsettled in the code charges.
+tran 1n 10.2u 0 2n
 
 * Resample on a 1 ns grid, so that every window holds points. The
 * meter is flat wherever it is read, because VX is off during PH1.

@@ -16,6 +16,12 @@ MN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 nf=1
 MP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 nf=1
 .ends dac1_inv_slow
 
+* Inverter of the one-shot's delay
+.subckt dac1_inv_delay A Y VDD VSS
+MN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1
+MP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
+.ends dac1_inv_delay
+
 * Two-input NAND
 .subckt dac1_nand2 A B Y VDD VSS
 MNA Y A N1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
@@ -37,6 +43,18 @@ XP2 PH2 D2 P2DB VDD VSS dac1_nand2
 XP2D P2DB P2D VDD VSS dac1_inv
 .ends dac1_phases
 
+* One-shot of the boost switch
+* GF rises with PH2 and falls once the delay inverter has charged CD and its
+* capacitor, some tens of ns later. GF stays low until PH2 falls and rises again.
+.subckt dac1_one_shot PH2 GF VDD VSS
+XB1 PH2 PH2B VDD VSS dac1_inv
+XB2 PH2B CD VDD VSS dac1_inv_delay
+MC VSS CD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1
+XB3 CD DLYB VDD VSS dac1_inv
+XB4 PH2 DLYB GFB VDD VSS dac1_nand2
+XB5 GFB GF VDD VSS dac1_inv
+.ends dac1_one_shot
+
 * One unit's bottom-plate switches and their driver
 * MP is on during delayed PH2 with SEL, MN during delayed PH1 and during
 * delayed PH2 without SEL. SEL is steady through PH2, so neither gate glitches.
@@ -45,12 +63,13 @@ XSELB SEL SELB VDD VSS dac1_inv
 XGP P2D SEL GP VDD VSS dac1_nand2
 XHOLD P2D SELB HOLDB VDD VSS dac1_nand2
 XGN HOLDB P1DB GN VDD VSS dac1_nand2
-MP BOT GP VREFP VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=12
+MP BOT GP VREFP VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6
 MN BOT GN VREFN VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
 .ends dac1_switch
 
 .subckt dac1 VX VCMI VREFP VREFN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 PH1 PH2 VDD VSS
 XPHASES PH1 PH2 P1DB P2D VDD VSS dac1_phases
+XSHOT PH2 GF VDD VSS dac1_one_shot
 XARRAY VTOP BOT0 BOT1 BOT2 BOT3 BOT4 BOT5 BOT6 BOT7 BOT8 BOT9 BOT10 BOT11 VSS dac1_array
 XSW0 BOT0 SEL0 P1DB P2D VREFP VREFN VDD VSS dac1_switch
 XSW1 BOT1 SEL1 P1DB P2D VREFP VREFN VDD VSS dac1_switch
@@ -66,5 +85,6 @@ XSW10 BOT10 SEL10 P1DB P2D VREFP VREFN VDD VSS dac1_switch
 XSW11 BOT11 SEL11 P1DB P2D VREFP VREFN VDD VSS dac1_switch
 * Top-plate switches
 MRESET VCMI PH1 VTOP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
-MDUMP VX PH2 VTOP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
+MBOOST VX GF VTOP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
+MDUMP VX PH2 VTOP VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1
 .ends dac1

@@ -121,7 +121,11 @@ def test_plate_error_of_a_slow_switch(tmp_path, slow):
     rises[slow] = 100e3
     run = run_bench("units.sp", tmp_path, rises=rises)
     tau_ns = (rises[slow] + SWITCH_OHMS + REFERENCE_OHMS) * UNIT * 1e9
-    expected_uv = 1e6 * STEP * math.exp(-(PLATE_READ_NS - PH2_ON_NS) / tau_ns)
+
+    # The worst plate is the slow one at code 12, where the other 11 plates pull VREFP down for
+    # 100 ohm * 11 pF and so start it that much later
+    late_ns = REFERENCE_OHMS * 11 * UNIT * 1e9
+    expected_uv = 1e6 * STEP * math.exp(-(PLATE_READ_NS - PH2_ON_NS - late_ns) / tau_ns)
     assert run.figures["plate_error_uv"] == pytest.approx(expected_uv, rel=0.01)
 
 

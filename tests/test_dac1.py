@@ -82,12 +82,34 @@ def test_top_plate_switches_have_the_schematic_fingers_and_width(block):
     layout, drawn = block
     _, devices = subckt("dac1")
     diff = db.Region(drawn.cell.begin_shapes_rec(layout.layer(*LAYERS["diff"]))).merged()
-    wide = [polygon.bbox() for polygon in diff.each() if polygon.bbox().height() == round(dac1.TOP_SWITCH[0] * 1000)]
-    assert len(wide) == 2
-    for name in ("MRESET", "MDUMP"):
-        width, length, count = devices[name]
-        for box in wide:
-            assert fingers(layout, drawn.cell, box) == (count, round(width * 1000), {round(length * 1000)})
+    boxes = [polygon.bbox() for polygon in diff.each()]
+    found = {}
+    for name, size in (("MRESET", dac1.RESET_SWITCH), ("MBOOST", dac1.BOOST_SWITCH), ("MDUMP", dac1.DUMP_SWITCH)):
+        width, length, count = size
+        assert devices[name] == (width * count, length, count)
+        wide = [box for box in boxes if box.height() == round(width * 1000)
+                and fingers(layout, drawn.cell, box)[0] == count]
+        assert len(wide) == 1, name
+        found[name] = fingers(layout, drawn.cell, wide[0])
+        assert found[name] == (count, round(width * count * 1000), {round(length * 1000)}), name
+
+
+def test_delay_capacitor_matches_the_schematic(block):
+    layout, drawn = block
+    _, devices = subckt("dac1_one_shot")
+    width, length = dac1.DELAY_CAP
+    assert devices["MC"] == (width, length, 1)
+    diff = db.Region(drawn.cell.begin_shapes_rec(layout.layer(*LAYERS["diff"]))).merged()
+    found = [polygon.bbox() for polygon in diff.each() if polygon.bbox().height() == round(width * 1000)]
+    assert len(found) == 1
+    assert fingers(layout, drawn.cell, found[0]) == (1, round(width * 1000), {round(length * 1000)})
+
+
+def test_delay_inverter_matches_the_schematic():
+    _, devices = subckt("dac1_inv_delay")
+    options = dac1.DELAY_INVERTER
+    assert devices["MN"] == (options["n_width"], options["length"], 1)
+    assert devices["MP"] == (options["p_width"], options["length"], 1)
 
 
 def test_switch_sizes_match_the_schematic():

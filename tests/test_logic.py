@@ -94,3 +94,32 @@ def test_gate_wider_than_the_row_allows_is_refused(side):
     logic.draw(fresh(), "fits", [("inv", {"A": "a", "Y": "b"}, {side: 0.84})])
     with pytest.raises(LayoutError, match="at most"):
         logic.draw(fresh(), "wide", [("inv", {"A": "a", "Y": "b"}, {side: 0.845})])
+
+
+# Rails
+
+def rail_centres(layout, row):
+    """Centre lines of the met1 boxes that span the whole row, in nm."""
+    metal = db.Region(row.cell.shapes(layout.layer(*logic.LAYERS["met1"]))).merged()
+    return sorted(polygon.bbox().center().y for polygon in metal.each() if polygon.bbox().width() >= row.width)
+
+
+GATES = [("inv", {"A": "a", "Y": "y"}, {})]
+
+
+@pytest.mark.parametrize("rails, centres", [(("VSS", "VDD"), [0, logic.HEIGHT]), (("VSS",), [0]), (("VDD",), [logic.HEIGHT])])
+def test_row_draws_only_the_rails_asked_for(rails, centres):
+    layout = fresh()
+    row = logic.draw(layout, "row", GATES, rails=rails)
+    assert rail_centres(layout, row) == centres
+
+
+def test_row_keeps_its_well_without_a_vdd_rail():
+    layout = fresh()
+    row = logic.draw(layout, "row", GATES, rails=("VSS",))
+    assert not row.cell.shapes(layout.layer(*logic.LAYERS["nwell"])).is_empty()
+
+
+def test_unknown_rail_is_refused():
+    with pytest.raises(LayoutError, match="VCC"):
+        logic.draw(fresh(), "row", GATES, rails=("VSS", "VCC"))

@@ -153,3 +153,128 @@ def test_pieces_of_a_net_count_as_the_net(tmp_path, capsys):
 
 def test_missing_folder_fails(tmp_path, capsys):
     assert figures(tmp_path / "absent", capsys)[0] == 2
+
+
+# Code linearity
+
+def full_scale(folder):
+    return float(rows(folder / "codes.txt")[12][1]) - float(rows(folder / "codes.txt")[0][1])
+
+
+def add_to_codes(folder, shape):
+    """Add shape(code) fC to every code charge."""
+    for code in range(13):
+        scale(folder / "codes.txt", code, add=shape(code))
+
+
+def bow(peak_ppm, full):
+    """A parabola through codes 0 and 12 that peaks at code 6 with peak_ppm of full."""
+    return lambda code: peak_ppm * 1e-6 * full * code * (12 - code) / 36
+
+
+@pytest.mark.parametrize("peak", [15.1, 14.9, -15.1])
+def test_bow_reads_its_peak(tmp_path, capsys, peak):
+    folder = case(tmp_path)
+    full = full_scale(folder)
+    add_to_codes(folder, bow(peak, full))
+    status, found = figures(folder, capsys)
+    assert status == 0
+
+    # The bow moves full scale by nothing, so the peak is the same in ppm of the new full scale
+    assert found["code_linearity_ppm"] == pytest.approx(abs(peak), rel=1e-6)
+
+
+def test_bow_sign_is_named(tmp_path, capsys):
+    folder = case(tmp_path)
+    add_to_codes(folder, bow(-20.0, full_scale(folder)))
+    unit_model.main([str(folder)])
+    assert "worst code 6 at -20.000 ppm" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("first, last", [(1.5, -1.0), (-1.0, 1.5)])
+def test_worst_code_first_or_last(tmp_path, capsys, first, last):
+    folder = case(tmp_path)
+    full = full_scale(folder)
+    scale(folder / "codes.txt", 1, add=first)
+    scale(folder / "codes.txt", 11, add=last)
+    unit_model.main([str(folder)])
+    output = capsys.readouterr().out
+    found = {name: float(value) for name, value in FIGURE.findall(output)}
+    expected = max(abs(first), abs(last)) / full * 1e6
+    assert found["code_linearity_ppm"] == pytest.approx(expected, rel=1e-6)
+    assert f"worst code {1 if abs(first) > abs(last) else 11} " in output
+
+
+def test_gain_error_is_not_nonlinearity(tmp_path, capsys):
+    folder = case(tmp_path)
+    add_to_codes(folder, lambda code: 0.3 * code)
+    status, found = figures(folder, capsys)
+    assert status == 0
+    assert found["code_linearity_ppm"] == pytest.approx(0, abs=1e-6)
+    assert found["code_deviation_fc"] == pytest.approx(3.6, abs=1e-6)
+
+
+def test_unit_mismatch_counts_only_at_the_end_points(tmp_path, capsys):
+    # Unit 0 alone and in every code is 1 fC larger, so only the fixed-order end-point figure sees it, with
+    # the 0.2 fF that the case already gives unit 0 to VX
+    folder = case(tmp_path)
+    full = full_scale(folder) + 1.0
+    scale(folder / "units.txt", 0, add=1.0)
+    add_to_codes(folder, lambda code: 1.0 if code >= 1 else 0.0)
+    status, found = figures(folder, capsys)
+    assert status == 0
+    assert found["code_linearity_ppm"] == pytest.approx(0, abs=1e-6)
+    assert found["code_endpoint_ppm"] == pytest.approx(1e6 * 1.2 * 11 / 12 / full, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["codes.txt", "units.txt"])
+def test_code_figures_need_both_files(tmp_path, capsys, name):
+    folder = case(tmp_path)
+    (folder / name).unlink()
+    status = unit_model.main([str(folder)])
+    assert status == 2
+    assert "code_linearity_ppm" not in capsys.readouterr().out
+
+
+def test_garbled_code_row_fails(tmp_path, capsys):
+    folder = case(tmp_path)
+    codes = folder / "codes.txt"
+    lines = codes.read_text().splitlines(keepends=True)
+    lines[6] = " 6.000000000000e+00  nan \n"
+    codes.write_text("".join(lines))
+    assert figures(folder, capsys)[0] == 2
+
+
+def test_reversed_full_scale_fails(tmp_path, capsys):
+    folder = case(tmp_path)
+    codes = folder / "codes.txt"
+    table = rows(codes)
+    table[0][1], table[12][1] = table[12][1], table[0][1]
+    codes.write_text("".join(f" {index}  {value} \n" for index, value in table))
+    assert figures(folder, capsys)[0] == 2
+
+
+# The code table of the first drawing at tt (DAC1 datasheet, Unit and code charges), in fC
+TABLE_CODES = [0.15, 2095.52, 4190.70, 6285.66, 8380.50, 10475.21, 12569.54, 14663.98, 16758.62, 18853.23,
+               20947.71, 23041.88, 25135.18]
+TABLE_SUMS = [0.15, 2095.52, 4191.22, 6286.95, 8382.69, 10478.39, 12573.76, 14669.31, 16765.14, 18861.03,
+              20956.91, 23052.74, 25148.28]
+
+
+def test_datasheet_table_by_hand(tmp_path, capsys):
+    folder = case(tmp_path)
+
+    # Each unit is the step of the sums, plus the code-0 charge, as the bench reads it alone
+    units = [TABLE_SUMS[unit + 1] - TABLE_SUMS[unit] + TABLE_CODES[0] for unit in range(12)]
+    (folder / "units.txt").write_text("".join(f" {unit}  {value!r} \n" for unit, value in enumerate(units)))
+    (folder / "codes.txt").write_text("".join(f" {code}  {value!r} \n" for code, value in enumerate(TABLE_CODES)))
+    status, found = figures(folder, capsys)
+    assert status == 0
+
+    # By hand: full scale 25135.18 - 0.15 = 25135.03 fC. Code 12 is 25135.18 - 25148.28 = -13.10 fC short of
+    # its units, code 6 is 12569.54 - 12573.76 = -4.22 fC short, which is -4.22 + 6/12 * 13.10 = 2.33 fC off
+    # the line through codes 0 and 12, or 92.70 ppm, the widest. Against its own end-point line code 5 is
+    # 10475.06 - 5/12 * 25135.03 = 2.131 fC, or 84.78 ppm, the widest of that figure.
+    assert found["code_linearity_ppm"] == pytest.approx(92.70, abs=0.02)
+    assert found["code_endpoint_ppm"] == pytest.approx(84.78, abs=0.02)
+    assert "worst code 6 " in capsys.readouterr().out

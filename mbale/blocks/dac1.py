@@ -13,20 +13,27 @@ UNITS, ROWS, COLUMNS = 12, 4, 6
 BITS = 16
 
 # Switches as (width per finger um, length um, fingers)
-VREFP_SWITCH = (3.0, 0.15, 12)
+VREFP_SWITCH = (3.0, 0.15, 6)
 VREFN_SWITCH = (3.0, 0.15, 2)
-TOP_SWITCH = (5.0, 0.15, 16)
+RESET_SWITCH = (5.0, 0.15, 16)
+# VX is held by a wide switch for the first tens of ns of PH2 and by a narrow one to its end. Only the narrow
+# one opens while the plates hold the code, so little charge is left to split against the code-dependent load
+# of VTOP, which the shared reference resistance makes nonlinear in the code.
+BOOST_SWITCH = (5.0, 0.15, 8)
+DUMP_SWITCH = (2.5, 0.15, 1)
+DELAY_CAP = (4.0, 4.0)   # nfet gate width and length loading the one-shot's delay node, S, D and body on VSS
 
 # Driver gates as (kind, options) for the logic row
 INVERTER = {"n_width": 0.42, "p_width": 0.84}
 SLOW_INVERTER = {"length": 2.0, "n_width": 0.42, "p_width": 0.42}
+DELAY_INVERTER = {"length": 4.0, "n_width": 0.42, "p_width": 0.42}
 NAND = {}
 
 # Floorplan in nm
 SLOT_X = 3500            # left edge of unit 0's driver
 PITCH = 15500            # unit slot pitch
 VREFP_X = 300            # VREFP switch diffusion from the slot's left edge
-SWITCH_GAP = 1870        # between the two switches' diffusions, for the bottom-plate via stack
+VREFN_X = 8220           # VREFN switch diffusion from the slot's left edge, with the bottom-plate via stack between
 RAIL = 2500              # VREFP and VREFN rails on met3
 RAIL_SPACE = 600
 RAIL_GAP = 1000          # lowest joining bar to the VREFP rail
@@ -40,11 +47,18 @@ SOURCE_RISER = 800       # met2 from a source bar to its rail
 BOTTOM_RISER = 800       # met4 from a drain via stack to the unit's bar
 PHASE_X = (209000, 210000)   # PH1 and PH2 risers, clear of the array's met3 by capm.11
 PHASE_STEP = 1000        # PH2's run above PH1's
-TOP_X = 185000           # VX switch's diffusion, right of the VTOP bar
+TOP_X = 185000           # boost switch's diffusion, right of the VTOP bar
 TOP_GAP = 1600           # between the top-plate switches, for the VTOP via stack
+TOP_SPACE = 800          # between the taps of the two VX switches, for psdm.1
+BOOST_X = 185500         # one-shot row, right of the last switch cell
+BOOST_RISER = 208000     # GF on met4 from the one-shot row to the boost switch
+CAP_X = 186000           # delay capacitor above the one-shot row
 TOP_STACK_Y = 145500     # VTOP via stack inside the VTOP bar's height
 RING_WIDTH = 0.6
 LANDING = (370, 280)     # met2 under a via2 on a row track
+STUB_HALF = 200          # half width of a met1 tie
+GF_WIDTH = 400           # GF's met4 riser, kept m4.2 clear of the array's right edge
+CAP_RISE = 450           # capacitor's body bar above the one-shot row's VSS rail, its contacts clear of the rail's
 
 # Cut size, spacing, and enclosure by the lower and upper metal, by rule name
 VIAS = {
@@ -186,6 +200,17 @@ def driver_gates():
     return gates
 
 
+def boost_gates():
+    """One-shot of the boost switch: GF follows PH2 up and falls when the delay node CD has charged."""
+    return [
+        ("inv", {"A": "PH2", "Y": "PH2B"}, INVERTER),
+        ("inv", {"A": "PH2B", "Y": "CD"}, DELAY_INVERTER),
+        ("inv", {"A": "CD", "Y": "DLYB"}, INVERTER),
+        ("nand2", {"A": "PH2", "B": "DLYB", "Y": "GFB"}, NAND),
+        ("inv", {"A": "GFB", "Y": "GF"}, INVERTER),
+    ]
+
+
 def dac1(layout):
     """The whole DAC1: array, switch row below it, top-plate switches at its top right, and a p-tap ring."""
     cell = layout.create_cell("dac1")
@@ -204,7 +229,7 @@ def dac1(layout):
     vrefn_switch = mos.draw(layout, "nfet", *VREFN_SWITCH, contacts=alternate(VREFN_SWITCH[2]), tap=False,
                             name="dac1_vrefn_switch")
     far = vrefp_switch.pins["S"][1].bottom
-    vrefn_x = VREFP_X + vrefp_switch.diff.width() + SWITCH_GAP
+    vrefn_x = VREFN_X
 
     # Reference rails over the whole switch row
     rail_right = SLOT_X + (UNITS - 1) * PITCH + vrefn_x + vrefn_switch.diff.width()
@@ -286,30 +311,37 @@ def dac1(layout):
         exit_via(shapes, x, track_y(f"SEL{unit}"))
         pins[f"SEL{unit}"] = ("met3", riser(shapes, "met3", x, row_y - SEL_DROP - 300, track_y(f"SEL{unit}"), pad(3)[0]))
 
-    # Top-plate switches, VX left and VCMI right, with VTOP between them
-    top_switch = mos.draw(layout, "nfet", *TOP_SWITCH, name="dac1_top_switch")
+    # Top-plate switches: boost and dump to VX on the left, reset to VCMI on the right, VTOP's stack between
+    boost_switch = mos.draw(layout, "nfet", *BOOST_SWITCH, name="dac1_boost_switch")
+    dump_switch = mos.draw(layout, "nfet", *DUMP_SWITCH, name="dac1_dump_switch")
+    reset_switch = mos.draw(layout, "nfet", *RESET_SWITCH, name="dac1_reset_switch")
     stack_y = TOP_STACK_Y
-    switch_y = stack_y - top_switch.pins["D"][1].center().y
+    taps = 2 * (mos.TAP_GAP + mos.TAP_WIDTH)
+    dump_x = TOP_X + boost_switch.diff.width() + taps + TOP_SPACE
+    reset_x = dump_x + dump_switch.diff.width() + taps + TOP_GAP
     placed = {}
-    for net, x in (("VX", TOP_X), ("VCMI", TOP_X + top_switch.diff.width() + 2 * (mos.TAP_GAP + mos.TAP_WIDTH) + TOP_GAP)):
-        trans = db.Trans(x, switch_y)
-        cell.insert(db.CellInstArray(top_switch.cell.cell_index(), trans))
-        placed[net] = {pin: metal_box.transformed(trans) for pin, (_, metal_box) in top_switch.pins.items()}
-    left, right = placed["VX"], placed["VCMI"]
+    for net, device, x in (("boost", boost_switch, TOP_X), ("dump", dump_switch, dump_x), ("reset", reset_switch, reset_x)):
+        trans = db.Trans(x, stack_y - device.pins["D"][1].center().y)
+        cell.insert(db.CellInstArray(device.cell.cell_index(), trans))
+        placed[net] = {pin: metal_box.transformed(trans) for pin, (_, metal_box) in device.pins.items()}
+    boost, left, right = placed["boost"], placed["dump"], placed["reset"]
+    for pin, metal in (("S", "met2"), ("D", "met2"), ("B", "met1")):
+        box(shapes, metal, boost[pin].right - 100, boost[pin].bottom, left[pin].left + 100, boost[pin].top)
     box(shapes, "met2", left["D"].right - 100, left["D"].bottom, right["D"].left + 100, left["D"].top)
     box(shapes, "met1", left["B"].right - 100, left["B"].bottom, right["B"].left + 100, left["B"].top)
     top_x = snap((left["B"].right + right["B"].left) // 2)
     stack(shapes, top_x, stack_y, 2, 5, columns=3)
     vtop = array.pins["VTOP"][1]
     box(shapes, "met5", vtop.right - 1000, vtop.bottom, top_x + pad(5, 3)[0] // 2, vtop.top)
-    pins["VX"] = ("met2", left["S"])
+    pins["VX"] = ("met2", db.Box(boost["S"].left, boost["S"].bottom, left["S"].right, left["S"].top))
     pins["VCMI"] = ("met2", right["S"])
 
     # Phases from the row up the right side to the top-plate switch gates
-    gate_y = snap(right["G"].center().y)
+    top_gate_y = snap(max(right["G"].center().y, left["G"].center().y))
     for index, (net, target) in enumerate((("PH1", right), ("PH2", left))):
         x = PHASE_X[index]
-        run_y = gate_y + index * PHASE_STEP
+        run_y = top_gate_y + index * PHASE_STEP
+        gate_y = snap(target["G"].center().y)
         width = pad(3)[0]
         exit_via(shapes, x, track_y(net))
         pins[net] = ("met3", riser(shapes, "met3", x, track_y(net), run_y + width // 2, width))
@@ -317,6 +349,47 @@ def dac1(layout):
         box(shapes, "met3", target_x - width // 2, run_y - width // 2, x + width // 2, run_y + width // 2)
         riser(shapes, "met3", target_x, gate_y - width // 2, run_y + width // 2, width)
         stack(shapes, target_x, gate_y, 1, 3)
+
+    # One-shot row above the driver row's right end, mirrored so that the two share the VDD rail
+    cap = mos.draw(layout, "nfet", *DELAY_CAP, 1, contacts=["S", "S"], name="dac1_delay_cap")
+    cd_x = CAP_X + snap(cap.pins["G"][1].center().x)
+    boost_exits = {"PH2": [PHASE_X[1] - BOOST_X], "GF": [BOOST_RISER - BOOST_X], "CD": [cd_x - BOOST_X]}
+    shot = logic.draw(layout, "dac1_one_shot", boost_gates(), exits=boost_exits, rails=("VSS",))
+    shot_y = row_y + 2 * logic.HEIGHT
+    cell.insert(db.CellInstArray(shot.cell.cell_index(), db.Trans(BOOST_X, shot_y) * db.Trans.M0))
+
+    def shot_track_y(net):
+        return shot_y - shot.tracks[net].center().y
+
+    # PH2 from its riser, and GF up the right side on met4 to the boost switch's gate
+    exit_via(shapes, PHASE_X[1], shot_track_y("PH2"))
+    exit_via(shapes, BOOST_RISER, shot_track_y("GF"))
+    stack(shapes, BOOST_RISER, shot_track_y("GF"), 3, 4)
+    boost_gate_x, boost_gate_y = snap(boost["G"].center().x), snap(boost["G"].center().y)
+    width = GF_WIDTH
+    riser(shapes, "met4", BOOST_RISER, shot_track_y("GF"), boost_gate_y + width // 2, width)
+    box(shapes, "met4", boost_gate_x - width // 2, boost_gate_y - width // 2, BOOST_RISER + width // 2,
+        boost_gate_y + width // 2)
+    stack(shapes, boost_gate_x, boost_gate_y, 1, 4)
+
+    # Delay capacitor above the one-shot row, its body bar bridged down to the row's VSS rail and its source bar
+    # tied down to that bar between the two contact columns
+    body = cap.pins["B"][1]
+    cap_y = shot_y + CAP_RISE - body.center().y
+    cell.insert(db.CellInstArray(cap.cell.cell_index(), db.Trans(CAP_X, cap_y)))
+    cap_pins = {pin: metal_box.transformed(db.Trans(CAP_X, cap_y)) for pin, (_, metal_box) in cap.pins.items()}
+    box(shapes, "met1", cap_pins["B"].left, shot_y, cap_pins["B"].right, cap_pins["B"].top)
+    source = cap_pins["S"]
+    tie_x = snap(CAP_X + cap.diff.center().x)
+    stack(shapes, tie_x, snap(source.center().y), 1, 2)
+    box(shapes, "met1", tie_x - STUB_HALF, cap_pins["B"].bottom, tie_x + STUB_HALF, snap(source.center().y))
+
+    # CD from its track up to the capacitor's gate
+    gate = cap_pins["G"]
+    exit_via(shapes, cd_x, shot_track_y("CD"))
+    riser(shapes, "met3", cd_x, shot_track_y("CD"), snap(gate.center().y), pad(3)[0])
+    stack(shapes, cd_x, snap(gate.center().y), 1, 3)
+    shot_right = BOOST_X + shot.width + logic.GATE_SPACE // 2
 
     # Guard ring around everything drawn
     ring = guard_ring.draw(layout, cell.bbox(), "ptap", RING_WIDTH, name="dac1_ring")
@@ -331,6 +404,7 @@ def dac1(layout):
     box(shapes, "met1", inside.left - band // 2, row_y - rail_half, row_left + 100, row_y + rail_half)
     box(shapes, "met1", row_right - 100, row_y - rail_half, inside.right + band // 2, row_y + rail_half)
     box(shapes, "met1", right["B"].right - 100, right["B"].bottom, inside.right + band // 2, right["B"].top)
+    box(shapes, "met1", shot_right - 100, shot_y - rail_half, inside.right + band // 2, shot_y + rail_half)
     dummies = array.pins["VSS"][1]
     stack_x = snap(band_left)
     stack_y = snap(dummies.center().y)

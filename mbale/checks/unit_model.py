@@ -1,6 +1,7 @@
 """Unit charges against the MIM model"""
 
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -107,7 +108,50 @@ def compare(folder):
     # The same before the VX switch opens at the end of PH2
     ph2 = code_deviations(read_charges(folder / "ph2_units.txt", UNITS), read_charges(folder / "ph2_codes.txt", CODES))
     ph2_widest = max(range(CODES), key=lambda code: abs(ph2[code]))
-    return corner, model, weights, errors, worst, deviations[widest], ph2[ph2_widest], offset
+    return Comparison(corner, model, weights, errors, worst, deviations[widest], ph2[ph2_widest], offset,
+                      units, codes)
+
+
+@dataclasses.dataclass
+class Comparison:
+    """What one units run gives against the model, charges in fC."""
+
+    corner: str
+    model: list
+    weights: list
+    errors: list
+    worst: int
+    deviation: float
+    ph2_deviation: float
+    offset: float
+    units: list
+    codes: list
+
+
+def code_linearity(units, codes):
+    """Each code's deviation from the sum of its units, less the straight line through the deviations of codes 0
+    and 12, in ppm of the full-scale charge Q(12) - Q(0). The line is a gain error of every unit alike."""
+    deviations = code_deviations(units, codes)
+    full = codes[-1] - codes[0]
+    if not full > 0:
+        raise ChargeError(f"the full-scale charge is {full:.4g} fC, not positive")
+    last = CODES - 1
+    return [1e6 * (deviations[code] - code * deviations[last] / last) / full for code in range(CODES)]
+
+
+def endpoint_linearity(codes):
+    """Each code charge against the line through codes 0 and 12, in ppm of the full-scale charge. It holds the
+    mismatch of the units in the bench's fixed order as well as any charge that depends on the code alone."""
+    full = codes[-1] - codes[0]
+    if not full > 0:
+        raise ChargeError(f"the full-scale charge is {full:.4g} fC, not positive")
+    last = CODES - 1
+    return [1e6 * (codes[code] - codes[0] - code * full / last) / full for code in range(CODES)]
+
+
+def widest(values):
+    """Index of the value farthest from zero, the first of equals."""
+    return max(range(len(values)), key=lambda index: abs(values[index]))
 
 
 def code_deviations(units, codes):
@@ -128,21 +172,31 @@ def main(argv=None):
         parser.error("give the run folder or set SIGNOFF_DIR")
 
     try:
-        corner, model, weights, errors, worst, deviation, ph2_deviation, offset = compare(arguments.folder)
+        found = compare(arguments.folder)
+        linearity = code_linearity(found.units, found.codes)
+        endpoint = endpoint_linearity(found.codes)
     except (ChargeError, NetlistError) as error:
         print(f"unit_model FAIL: {error}")
         return 2
 
-    # Print one row per unit, then the figures
-    print(f"capacitor corner {corner}")
+    # Print one row per unit and per code, then the figures
+    print(f"capacitor corner {found.corner}")
     print(f"{'unit':>4}  {'model_fc':>10}  {'measured_fc':>11}  {'error_ppm':>9}")
     for unit in range(UNITS):
-        print(f"{unit:>4}  {model[unit]:10.3f}  {weights[unit]:11.3f}  {1e6 * errors[unit]:9.1f}")
-    print(f"offset_fc = {offset:.4f}")
-    print(f"model_error_pct = {100 * errors[worst]:.5f}")
-    print(f"code_deviation_fc = {deviation:.4f}")
-    print(f"ph2_code_deviation_fc = {ph2_deviation:.4f}")
-    print(f"worst unit {worst}")
+        print(f"{unit:>4}  {found.model[unit]:10.3f}  {found.weights[unit]:11.3f}  {1e6 * found.errors[unit]:9.1f}")
+    deviations = code_deviations(found.units, found.codes)
+    print(f"{'code':>4}  {'charge_fc':>11}  {'deviation_fc':>12}  {'linearity_ppm':>13}  {'endpoint_ppm':>12}")
+    for code in range(CODES):
+        print(f"{code:>4}  {found.codes[code]:11.3f}  {deviations[code]:12.4f}  {linearity[code]:13.2f}  "
+              f"{endpoint[code]:12.2f}")
+    worst_code = widest(linearity)
+    print(f"offset_fc = {found.offset:.4f}")
+    print(f"model_error_pct = {100 * found.errors[found.worst]:.5f}")
+    print(f"code_deviation_fc = {found.deviation:.4f}")
+    print(f"ph2_code_deviation_fc = {found.ph2_deviation:.4f}")
+    print(f"code_linearity_ppm = {abs(linearity[worst_code]):.3f}")
+    print(f"code_endpoint_ppm = {abs(endpoint[widest(endpoint)]):.3f}")
+    print(f"worst unit {found.worst}, worst code {worst_code} at {linearity[worst_code]:+.3f} ppm")
     return 0
 
 

@@ -121,12 +121,13 @@ def place_gate(layout, cell, shapes, cache, kind, x, length=0.15, n_width=0.84, 
     return Gate(kind, inputs, output, x, x + n_device.diff.width())
 
 
-def draw(layout, name, gates, nets=(), external=(), exits=None):
+def draw(layout, name, gates, nets=(), external=(), exits=None, rails=("VSS", "VDD")):
     """A row of gates on shared rails, wired on met2 tracks.
 
     gates lists (kind, {pin: net}, options) from left to right, options holding length, n_width, p_width and
     at, the least x of the gate. nets orders the first nets to get tracks, external names nets whose track runs
-    the whole row, and exits {net: [x]} are points that a net's track must reach, for a via2 drawn outside."""
+    the whole row, and exits {net: [x]} are points that a net's track must reach, for a via2 drawn outside.
+    rails names the rails to draw; a row that shares a rail with another one leaves that rail out."""
     exits = exits or {}
     cell = layout.create_cell(name)
     shapes = {layer: cell.shapes(layout.layer(*number)) for layer, number in LAYERS.items()}
@@ -142,7 +143,10 @@ def draw(layout, name, gates, nets=(), external=(), exits=None):
     left, right = -GATE_SPACE // 2, width + GATE_SPACE // 2
 
     # Rails with their taps and implants, the n-well, and implants over the gaps between gates
-    draw_rails(shapes, left, right)
+    unknown = set(rails) - {"VSS", "VDD"}
+    if unknown:
+        raise LayoutError(f"no rail {sorted(unknown)[0]!r}, only VSS and VDD")
+    draw_rails(shapes, left, right, rails)
     enclosure = rule_nm("nsd.5a")
     box(shapes, "nsdm", 0, N_BOTTOM - enclosure, width, N_BOTTOM + MAX_N_WIDTH + enclosure)
     box(shapes, "psdm", 0, P_BOTTOM - enclosure, width, P_BOTTOM + MAX_P_WIDTH + enclosure)
@@ -225,10 +229,11 @@ def tap_output(shapes, x, track_y):
     box(shapes, "via", x - via, track_y - via, x + via, track_y + via)
 
 
-def draw_rails(shapes, left, right):
+def draw_rails(shapes, left, right, rails=("VSS", "VDD")):
     """VSS and VDD rails on met1 over contacted tap strips, and the n-well of the p-side."""
-    for centre, implant in ((0, "psdm"), (HEIGHT, "nsdm")):
-        draw_rail(shapes, left, right, centre, implant)
+    for net, centre, implant in (("VSS", 0, "psdm"), ("VDD", HEIGHT, "nsdm")):
+        if net in rails:
+            draw_rail(shapes, left, right, centre, implant)
     well = rule_nm("difftap.8")
     box(shapes, "nwell", left - well, P_BOTTOM - well, right + well, HEIGHT + TAP // 2 + rule_nm("difftap.10"))
 
