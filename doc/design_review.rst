@@ -191,10 +191,11 @@ part, and its row stays in ``signoff/pending`` until it runs.
        capacitors with one unit of exactly 1.02 times the others, under two
        solver settings, and reads 1.0200 within 10 ppm. The ``array_charge``
        bench of the array uses an AC run instead and gates nothing. The
-       deck draws the falls of both phases in 100 ps steps, because with
-       plain 1 ns ramps the solver stepped across the VX switch's turn-off
-       and single unit charges moved by up to 5 fC between solver settings
-       (DAC1 datasheet).
+       deck draws the falls of both phases in five 200 ps steps and limits
+       the time step to 2 ns, because with plain 1 ns ramps single unit
+       charges moved by several fC between solver settings, and with longer
+       steps the code charges kept several ppm of their full scale
+       unsettled at the slow corners (DAC1 datasheet, Charge measurement).
    * - 15
      - A method check that expects a unit drawn 2 % larger to read 1.0200
        fails for a correct meter, because the model's dw makes that unit only
@@ -257,6 +258,43 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - CI: ``tests/test_coupling.py`` in ``make test``, with a case for
        each, and the ``coupling`` bench in ``signoff run``.
 
-Cases 11 and 12 come from the second review, and cases 13 to 19 from the
-review of the drawn array. Cases 11, 12 and 16 could not be simulated yet,
-because the parts they concern are not built.
+   * - 20
+     - On the first drawing of ``dac1`` each code fell short of the sum of
+       its units by up to 13.1 fC at tt and 21.9 fC at ff_hot, a bow of 93
+       ppm of full scale at tt that no selection shapes. Copies of the
+       ``units`` deck read 0.3 ppm with 1 mΩ references, and −22 ppm with a
+       plate 80 µV short of VREFP when 200 pF sat at each reference pin. The
+       charge that the 80 µm VX switch left as it opened split between VX and
+       VTOP by the impedance of VTOP, which the shared 100 Ω of each
+       reference makes nonlinear in the code.
+     - high
+     - VX is held by a 40 µm switch only for the first 20 ns to 56 ns of PH2,
+       timed by a one-shot, and by a 2.5 µm switch to the end of PH2, so only
+       the narrow switch opens while the plates hold the code. A row of the
+       project's own, ``code_linearity``, holds the bow of each code's
+       deviation from the sum of its units at 15 ppm at every corner and in
+       every sample.
+     - CI: the rows ``code_linearity`` and ``code_linearity_mc`` of the
+       ``units`` bench in ``signoff run signoff/dac1.toml``, and
+       ``tests/test_unit_model.py`` for the figure, with the first drawing's
+       code table worked by hand. The trace and the remedies tried are in the
+       DAC1 datasheet, Code linearity.
+   * - 21
+     - One ``units`` run took 59 s to 80 s, not the 10 s of the plan, so the
+       ``dac1`` sign-off took 56 to 62 processor-minutes, about 31 minutes of
+       CI on two cores before the DWA bench, DAC2 and the ladder are added.
+     - medium
+     - The ``dac1`` sign-off is held to 40 processor-minutes by the deck,
+       the extraction view or the number of periods, never by a row's
+       corners or samples. The redrawn cell extracts 320 transistors against
+       386 (MP of 6 fingers, a one-finger VX switch beside an 8-finger one in
+       place of 16 fingers), the deck draws each fall in 5 steps instead of
+       10, and CI's time is measured on two cores.
+     - The ``.ci/run`` time under ``taskset -c 0,1`` and the processor
+       time of ``signoff run signoff/dac1.toml``, in the DAC1 datasheet,
+       Sign-off.
+
+Cases 11 and 12 come from the second review, cases 13 to 19 from the
+review of the drawn array, and cases 20 and 21 from the review of the
+DAC1 benches. Cases 11, 12 and 16 could not be simulated yet, because the
+parts they concern are not built.

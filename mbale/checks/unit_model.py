@@ -101,14 +101,12 @@ def compare(folder):
     offset = codes[0]
     weights = [charge - offset for charge in units]
     errors = [weight / expected - 1 for weight, expected in zip(weights, model)]
-    worst = max(range(UNITS), key=lambda unit: abs(errors[unit]))
+    worst = widest(errors)
     deviations = code_deviations(units, codes)
-    widest = max(range(CODES), key=lambda code: abs(deviations[code]))
 
     # The same before the VX switch opens at the end of PH2
     ph2 = code_deviations(read_charges(folder / "ph2_units.txt", UNITS), read_charges(folder / "ph2_codes.txt", CODES))
-    ph2_widest = max(range(CODES), key=lambda code: abs(ph2[code]))
-    return Comparison(corner, model, weights, errors, worst, deviations[widest], ph2[ph2_widest], offset,
+    return Comparison(corner, model, weights, errors, worst, deviations[widest(deviations)], ph2[widest(ph2)], offset,
                       units, codes)
 
 
@@ -128,25 +126,32 @@ class Comparison:
     codes: list
 
 
-def code_linearity(units, codes):
-    """Each code's deviation from the sum of its units, less the straight line through the deviations of codes 0
-    and 12, in ppm of the full-scale charge Q(12) - Q(0). The line is a gain error of every unit alike."""
-    deviations = code_deviations(units, codes)
+def full_scale(codes):
+    """Q(12) - Q(0), which must be positive."""
     full = codes[-1] - codes[0]
     if not full > 0:
         raise ChargeError(f"the full-scale charge is {full:.4g} fC, not positive")
-    last = CODES - 1
-    return [1e6 * (deviations[code] - code * deviations[last] / last) / full for code in range(CODES)]
+    return full
+
+
+def off_line(values):
+    """Each value less the straight line through the first and the last."""
+    last = len(values) - 1
+    return [(values[index] - values[0] - index * (values[last] - values[0]) / last) for index in range(len(values))]
+
+
+def code_linearity(units, codes):
+    """Each code's deviation from the sum of its units, less the straight line through the deviations of codes 0
+    and 12, in ppm of the full-scale charge Q(12) - Q(0). The line is a gain error of every unit alike."""
+    full = full_scale(codes)
+    return [1e6 * value / full for value in off_line(code_deviations(units, codes))]
 
 
 def endpoint_linearity(codes):
     """Each code charge against the line through codes 0 and 12, in ppm of the full-scale charge. It holds the
     mismatch of the units in the bench's fixed order as well as any charge that depends on the code alone."""
-    full = codes[-1] - codes[0]
-    if not full > 0:
-        raise ChargeError(f"the full-scale charge is {full:.4g} fC, not positive")
-    last = CODES - 1
-    return [1e6 * (codes[code] - codes[0] - code * full / last) / full for code in range(CODES)]
+    full = full_scale(codes)
+    return [1e6 * value / full for value in off_line(codes)]
 
 
 def widest(values):

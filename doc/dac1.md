@@ -1,8 +1,8 @@
 # DAC1
 
-`dac1` is the whole 13-level feedback DAC: the capacitor array of "DAC1 capacitor array", one bottom-plate switch cell per unit in a row below it, the phase generator that delays the switches' turn-on, the two top-plate switches and a p-tap guard ring around everything. Every transistor is drawn by `mbale.devices.mos`, and the logic gates by `mbale.primitives.logic`. The schematic `schematic/dac1.spice` is written by hand.
+`dac1` is the whole 13-level feedback DAC: the capacitor array of "DAC1 capacitor array", one bottom-plate switch cell per unit in a row below it, the phase generator that delays the switches' turn-on, two switches from the common top plate VTOP to VX, the one-shot that times the wider of them, the switch from VTOP to VCMI and a p-tap guard ring around everything. Every transistor is drawn by `mbale.devices.mos`, and the logic gates by `mbale.primitives.logic`. The schematic `schematic/dac1.spice` is written by hand.
 
-During PH1 every bottom plate is held at VREFN and the common top plate VTOP is reset to VCMI. During PH2 the bottom plate of unit k moves to VREFP when SEL[k] is asserted and stays at VREFN otherwise, while VTOP is connected to VX. Each bottom-plate switch turns on a short delay after its phase rises and turns off as soon as its phase falls, so a plate moves only while VTOP is held, and the two switches of one unit are never on together.
+During PH1 every bottom plate is held at VREFN and VTOP is reset to VCMI. During PH2 the bottom plate of unit k moves to VREFP when SEL[k] is asserted and stays at VREFN otherwise, while VTOP is connected to VX. Each bottom-plate switch turns on a short delay after its phase rises and turns off as soon as its phase falls, so a plate moves only while VTOP is held, and the two switches of one unit are never on together. VTOP reaches VX through a 40 µm switch for the first 20 ns to 56 ns of PH2 and through a 2.5 µm switch for all of PH2, so that only the narrow switch opens while the plates hold the code (see Code linearity).
 
 You build it with `make gds`, which calls `mbale.blocks.dac1.dac1`. The cell is 210.05 µm by 190.18 µm, or 39946 µm² (the `dac1.area_um2` figure of `signoff run signoff/dac1.toml`), within the 0.04 mm² budget of the plan by 54 µm².
 
@@ -12,77 +12,169 @@ You build it with `make gds`, which calls `mbale.blocks.dac1.dac1`. The cell is 
 
 | Port | Layer | Place | Function |
 |---|---|---|---|
-| VX | met2 | source bar of the left top-plate switch, top right | summing node of the first integrator |
-| VCMI | met2 | source bar of the right top-plate switch, top right | top-plate reset level, 0.4 V |
+| VX | met2 | source bars of the two VX switches, top right | summing node of the first integrator |
+| VCMI | met2 | source bar of the VCMI switch, top right | top-plate reset level, 0.4 V |
 | VREFP | met3 | upper rail below the array | reference, 1.3 V |
 | VREFN | met3 | lower rail below the array | reference, 0.3 V |
 | SEL0 to SEL11 | met3 | below the driver row, one per unit in unit order | unit selection, valid before PH2 rises |
-| PH1, PH2 | met3 | risers at the right edge | non-overlapping clocks, active high |
-| VDD | met1 | upper rail of the driver row | 1.8 V supply of the drivers and the n-well |
+| PH1, PH2 | met3 | risers at the right edge | non-overlapping clocks, active high, 2.5 MHz or slower |
+| VDD | met1 | upper rail of the driver row | 1.8 V supply of the drivers, the one-shot and the n-well |
 | VSS | met1 | lower rail of the driver row, joined to the guard ring | ground, substrate and dummy plates |
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dac1.toml` on the layout described here, which ended OPEN because the DWA and INL rows are not built yet. The rows are judged on the netlist that Magic extracts from `dac1` with capacitance only (see Sign-off). The mismatch column is the worst of 30 fixed-seed samples at tt.
+Every figure below comes from one `signoff run signoff/dac1.toml` on the layout described here, which ended OPEN because the DWA and INL rows are not built yet. The rows are judged on the netlist that Magic extracts from `dac1` with capacitance only, and the settling row has its figure with wire resistance beside it (`signoff sim signoff/dac1_rc.toml settle`, not run in CI). The mismatch column is the worst of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | 30 samples, worst |
 |---|---|---|---|---|---|---|---|
-| `unit_ratio_error` (%) | ≤ 0.2 | 0.0147 | 0.0131 | 0.0129 | 0.0166 | 0.0171 | |
-| `unit_ratio_error_mc` (%) | ≤ 0.2 | | | | | | 0.0556 (sample 13) |
-| `settling` (ns) | ≤ 200 | 36.60 | 42.20 | 48.75 | 32.30 | 30.15 | |
-| `vtop_min` (V) | ≥ −0.2 | 0.327 | 0.332 | 0.345 | 0.308 | 0.308 | |
+| `unit_ratio_error` (%) | ≤ 0.2 | 0.0145 | 0.0130 | 0.0133 | 0.0163 | 0.0164 | |
+| `unit_ratio_error_mc` (%) | ≤ 0.2 | | | | | | 0.0679 (sample 9) |
+| `code_linearity` (ppm) | ≤ 15 | 0.98 | 1.46 | 4.89 | 2.63 | 2.21 | |
+| `code_linearity_mc` (ppm) | ≤ 15 | | | | | | 6.64 (sample 25) |
+| `settling` (ns), capacitance only, as judged | ≤ 200 | 59.40 | 111.45 | 71.85 | 67.80 | 28.45 | |
+| settling (ns) with wire resistance, not judged | | 85.95 | 112.65 | 109.25 | 84.20 | 63.40 | |
+| `vtop_min` (V) | ≥ −0.2 | 0.319 | 0.332 | 0.338 | 0.299 | 0.299 | |
 | `unit_coupling` (fF) | ±1.0 | −0.297 | | | | | |
 
-The 30 samples spread from 0.0191 % to 0.0556 %. The coupling row is one figure for every corner, because extracted metal coupling does not move with the corner. The DWA rows and the INL rows are listed in `signoff/pending`.
+The 30 samples spread from 0.0199 % to 0.0679 % in unit ratio and from 0.71 ppm to 6.64 ppm in code linearity. The coupling row is one figure for every corner, because extracted metal coupling does not move with the corner. `code_linearity` and `code_linearity_mc` are rows of the project's own. The DWA rows and the INL rows are listed in `signoff/pending`.
 
-The `units` bench also prints these figures, which no row judges.
+The `units` bench and its post script also print these figures, which no row judges.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| `unit_mean_fc`, mean unit charge (fC) | 2095.83 | 2345.52 | 2345.10 | 1859.91 | 1860.65 |
-| `plate_error_uv`, worst selected plate from VREFP at the end of PH2 (µV) | 0.064 | 0.134 | 0.389 | 0.037 | 0.054 |
-| `offset_fc`, charge of code 0 (fC) | 0.153 | 0.125 | 0.158 | 0.144 | 0.100 |
-| `model_error_pct`, worst unit against its model (%) | 0.056 | 0.045 | 0.026 | 0.062 | 0.104 |
-| `code_deviation_fc`, widest code from the sum of its units (fC) | −13.1 | −11.5 | −6.5 | −13.2 | −21.9 |
-| `ph2_code_deviation_fc`, the same at the end of PH2 (fC) | −0.007 | −0.017 | −0.007 | −0.006 | −0.011 |
+| `unit_mean_fc`, mean unit charge (fC) | 2054.47 | 2304.13 | 2306.27 | 1818.74 | 1813.97 |
+| `plate_error_uv`, worst selected plate from VREFP at the end of PH2 (µV) | 0.008 | 0.882 | 0.111 | 0.007 | 0.019 |
+| `offset_fc`, charge of code 0 (fC) | −40.05 | −40.21 | −38.08 | −39.90 | −44.67 |
+| `model_error_pct`, worst unit against its model (%) | 0.0005 | 0.0006 | 0.0022 | 0.0011 | 0.0012 |
+| `code_deviation_fc`, widest code from the sum of its units (fC) | −0.122 | 0.091 | −0.075 | −0.259 | −0.273 |
+| `ph2_code_deviation_fc`, the same at the end of PH2 (fC) | −0.007 | 0.075 | 0.084 | −0.006 | −0.024 |
+| `code_endpoint_ppm`, code charges against their own end-point line (ppm) | 21.5 | 19.9 | 19.6 | 22.7 | 23.1 |
+
+Over the 30 samples `code_deviation_fc` spreads from −2.01 fC to 1.18 fC and `code_endpoint_ppm` from 17.3 ppm to 70.3 ppm.
+
+## Code linearity
+
+The charge of a code must be the sum of the charges of its units, whatever the code, because no selection shapes a charge that depends on the code alone. Both the code charges and the unit charges are judged with VREFP and VREFN each driven through 100 Ω from ideal sources, the references of the settling row.
+
+`code_linearity` is the figure of that. With Q(n) the charge of code n, Q_k the charge of unit k alone and D(n) = Q(n) − Q(0) − Σ_{k<n} (Q_k − Q(0)) the deviation of code n from the sum of its units, the figure is the greatest |D(n) − n·D(12)/12| over codes 0 to 12, in ppm of Q(12) − Q(0). The line through D(0) and D(12) is taken out because a deviation that grows in proportion to the code is a gain error of every unit alike. 15 ppm of full scale is about half an LSB at 16 bits in the loop. The post script also prints `code_endpoint_ppm`, the greatest |Q(n) − Q(0) − n·(Q(12) − Q(0))/12| in ppm of Q(12) − Q(0), which no row judges. It holds the mismatch of the units in the bench's fixed order as well, which a selection does shape. The kit's MIM mismatch of 0.015 % per unit alone gives it a standard deviation of about 22 ppm at code 6 (0.015 % · √3 / 12), and the 30 samples read 17.3 ppm to 70.3 ppm, so it could not be held at 15 ppm by any drawing of the array.
+
+`tests/test_unit_model.py` checks both figures against hand values. From the code table of the first drawing at tt (below), code 6 is 12569.54 fC − 12573.76 fC = −4.22 fC short of its units and code 12 is −13.10 fC short, so code 6 lies −4.22 + 6/12 · 13.10 = 2.33 fC off the line, or 92.70 ppm of the 25135.03 fC full scale. The post script reads 92.70 ppm from the same table. The end-point figure is 84.78 ppm at code 5, both by hand and from the post script.
+
+### What the first drawing did
+
+The first drawing of `dac1` had one VX switch, MDUMP, of 16 fingers of 5 µm (80 µm) with PH2 on its gate. These runs are `signoff sim signoff/dac1.toml units --corner tt --samples 0` on that layout (commit 7ca777a), with the deck's two reference resistors changed in copies of `benches/units.sp`.
+
+| References in the deck | `code_deviation_fc` | `ph2_code_deviation_fc` | `code_linearity` (ppm) | `plate_error_uv` |
+|---|---|---|---|---|
+| 100 Ω from ideal sources (as committed) | −13.106 | −0.007 | 92.75 | 0.064 |
+| 1 mΩ from ideal sources | −0.041 | −0.008 | 0.31 | 0.0006 |
+| 100 Ω with 200 pF at each DAC pin | +1.060 | +1.778 | 22.22 | 79.8 |
+
+`code_linearity` in this table was worked from the `units.txt` and `codes.txt` that each run wrote, with the formula above. The code charges of the first row are these.
+
+| Code | Charge (fC) | Sum of its units (fC) | Deviation (fC) |
+|---|---|---|---|
+| 0 | 0.15 | 0.15 | 0.00 |
+| 1 | 2095.52 | 2095.52 | 0.00 |
+| 2 | 4190.70 | 4191.22 | −0.53 |
+| 3 | 6285.66 | 6286.95 | −1.29 |
+| 4 | 8380.50 | 8382.69 | −2.19 |
+| 5 | 10475.21 | 10478.39 | −3.17 |
+| 6 | 12569.54 | 12573.76 | −4.22 |
+| 7 | 14663.98 | 14669.31 | −5.34 |
+| 8 | 16758.62 | 16765.14 | −6.52 |
+| 9 | 18853.23 | 18861.03 | −7.79 |
+| 10 | 20947.71 | 20956.91 | −9.20 |
+| 11 | 23041.88 | 23052.74 | −10.85 |
+| 12 | 25135.18 | 25148.28 | −13.11 |
+
+### Trace
+
+The deviation appears while PH2 falls. At the end of PH2 every code is its units' sum within 0.01 fC, and it vanishes with 1 mΩ references. The trace below went on from there with the hand-written schematic of the first drawing, on which one run takes about 3 s. Each run is a copy of the run folder of `signoff sim signoff/dac1.toml units --corner tt --samples 0 --schematic` at commit 7ca777a, with a deck of 7 periods that reads codes 0, 1, 3, 6, 9, 11 and 12 from the end of one PH1 to the end of the next, split at 390 ns and 408 ns of each period, the clocks and solver settings of the current `units` deck, and the one change that the row names. On the schematic every unit is the same, so the bow of the code charges against their own end-point line is the code linearity. The script that wrote these copies is not part of the repository.
+
+| Change to the first drawing's schematic | Bow (ppm) | Where the bow arises |
+|---|---|---|
+| none | 125.0 | 124.7 ppm of it from 390 ns to 408 ns, while PH2 falls |
+| references of 1 mΩ | 0.4 | |
+| bottom-plate switches held on until 3 ns after PH2 has fallen (P2D from an ideal source) | 125.0 | unchanged, so the bottom switches open after the VX switch already |
+| bottom-plate switches opened 2 ns before PH2 falls | −250.2 | worse: their own charge then reaches VX through the shared 100 Ω |
+| VX switch replaced by an ideal switch of 10 Ω | 0.0 | |
+| VX switch gate falling in 1 ns, 3 ns, 6 ns and 9 ns from an ideal source, bottom switches held until 6 ns to 9 ns after PH2 | 125.0, 123.1, 100.8, 85.7 | |
+| VX switch of 40, 20, 12, 8, 6, 5 and 4 µm | 72.5, 36.2, 19.2, 10.8, 7.3, 5.2, 3.6 | |
+| a capacitor of 2 pF, 10 pF or 30 pF from VTOP to VSS | 72.4, 18.8, 3.8 | |
+| 12 pF from each reference pin to VSS inside the cell | 61.6 | |
+| half-size dummy switch on VTOP, gate from an inverter of PH2 | 123.5 | |
+| dummy switch on VTOP of half and of full size, gate from an ideal complement of PH2 | 79.0, 35.1 | |
+
+The mechanism follows from these rows. When the VX switch opens at the end of PH2, part of its channel charge and of the charge that its falling gate couples through its overlap capacitance goes to VX, which is held, and part to VTOP. The part that goes to VTOP is set by the impedance from VTOP through the unit capacitors and the bottom-plate switches to the references. For code n that path is n plates through the VREFP switches and one shared 100 Ω in parallel with 12 − n plates through the VREFN switches and the other 100 Ω, so its conductance is n/(R_p + 100 Ω·n) + (12 − n)/(R_n + 100 Ω·(12 − n)). Without the shared resistance that conductance is linear in n and so is the charge, which is why 1 mΩ references remove the bow. With it the conductance is greatest near the middle code, less of the switch's charge reaches VX there, and the code charges bow. The charge is proportional to the width of the switch, which is why the narrower switches bow less, and a fixed capacitance on VTOP makes the load of VTOP the same for every code, at the price of its kT/C noise. Slowing the gate helps little, because VTOP's own time constant through that path is a few ns. Runs of the same kind at the other corners showed the bow worst at the fast corners: 209 ppm at ff_hot and 150 ppm at ff_cold for the 80 µm switch, and 11.0 ppm at ff_cold for a 5 µm one.
+
+### Remedies tried on the extracted cell
+
+Each remedy below was drawn, passed drc and lvs, and was run with `signoff sim signoff/dac1.toml units` and `signoff sim signoff/dac1.toml settle` (and `signoff/dac1_rc.toml settle`) at the corners named. The `units` deck of these runs already had the stepped falls and maximum step of Charge measurement.
+
+| Remedy | `code_linearity` (ppm) | Settling, capacitance only | Settling with wire resistance | Outcome |
+|---|---|---|---|---|
+| VX switch of one 5 µm finger with PH2 on its gate | 1.6 to 8.3 at the corners, 3.0 to 7.6 in 30 samples | 59.8 ns to 159.7 ns (ss_hot) | 212.4 ns at ss_hot | linear, but 12 ns over the 200 ns limit at ss_hot with wire resistance |
+| VX switch of two 5 µm fingers | 3.4 (ss_hot), 9.7 (tt), 20.2 (ff_cold) | 96.7 ns at ss_hot | 118.8 ns at ss_hot | fails the 15 ppm row at ff_cold |
+| VX switch of two 2.5 µm or four 1.25 µm fingers | 18.6 and 44.0 at ss_hot | 172.0 ns and 186.1 ns at ss_hot | 190.1 ns and 207.2 ns at ss_hot | fails both |
+| a 40 µm switch for the first 20 ns to 56 ns of PH2 beside a 2.5 µm switch for all of PH2 (drawn) | 0.98 to 4.89 at the corners, 0.71 to 6.64 in 30 samples | 28.5 ns to 111.5 ns | 63.4 ns to 112.7 ns | meets every row |
+
+A capacitor on VTOP was not drawn. The 10 pF that the trace needed for 19 ppm would take 1200 µm² as a MOS capacitor, against 54 µm² left in the area budget, and would add 1.4 kT/Cs of noise to the 5 kT/Cs of the sizing budget.
+
+### The fix
+
+VX is held by two switches in parallel. MBOOST, 8 fingers of 5 µm, carries the large current while the plates move. A one-shot turns it on with PH2 and off when its delay node has charged, 20 ns to 56 ns later (on the extracted cell GF crossed 0.9 V falling 32.8 ns after the PH2 edge at tt, 55.9 ns at ss_hot, 48.9 ns at ss_cold, 19.7 ns at ff_cold and 27.5 ns at ff_hot, read on copies of the settle runs). The charge it leaves as it opens while the plates hold the code goes to VX and VTOP like any other, but MDUMP is still on, so the part on VTOP returns to VX over the next 130 ns or more and none of it depends on the code at the end of PH2. MDUMP, one finger of 2.5 µm with PH2 on its gate, stays on for all of PH2 and is the only switch that opens while the plates hold the code. Its charge is 1/32 of the first drawing's 80 µm switch. With 1 mΩ references the drawn cell reads 1.82 ppm at tt (`signoff sim signoff/dac1.toml units --corner tt --samples 0 --at rref=1m`) against 0.98 ppm with 100 Ω, so what is left no longer comes from the references.
+
+The code charges at tt are these, from the sign-off run.
+
+| Code | Charge (fC) | Deviation from its units (fC) | `code_linearity` (ppm) | `code_endpoint_ppm` (ppm) |
+|---|---|---|---|---|
+| 0 | −40.050 | 0.0000 | 0.00 | 0.00 |
+| 1 | 2054.175 | −0.0010 | 0.37 | −11.44 |
+| 2 | 4148.717 | −0.0057 | 0.59 | −10.27 |
+| 3 | 6243.288 | −0.0115 | 0.76 | −7.94 |
+| 4 | 8337.858 | −0.0192 | 0.86 | −5.66 |
+| 5 | 10432.396 | −0.0277 | 0.93 | −4.65 |
+| 6 | 12526.613 | −0.0369 | 0.97 | −16.43 |
+| 7 | 14620.998 | −0.0468 | 0.98 | −21.48 |
+| 8 | 16715.653 | −0.0571 | 0.97 | −15.84 |
+| 9 | 18810.368 | −0.0683 | 0.93 | −7.76 |
+| 10 | 20905.083 | −0.0811 | 0.83 | 0.26 |
+| 11 | 22999.731 | −0.0970 | 0.61 | 5.67 |
+| 12 | 25094.101 | −0.1224 | 0.00 | 0.00 |
+
+The end-point column follows the systematic differences of the 12 units, which span 2094.23 fC to 2094.73 fC at tt, and not the code.
 
 ## Unit and code charges
 
-The `units` bench runs one transient of the extracted `dac1` at 2.5 MHz. It selects one unit in each of 12 periods, then codes 0 to 12 in 13 more, with units 0 to n − 1 making code n. A period is PH2 followed by PH1, and SEL changes in the middle of the PH1 before its PH2. VX is held at VCMI by an ideal source, and an F element copies that source's current into a linear 10 pF meter capacitor. The charge of a period is the rise of the meter's voltage from the end of one PH1 to the end of the next, each read as the mean over 2 ns with vector masks. Charge that leaves VX while the plates of a code return is therefore counted against that code. The bench writes the 12 unit charges and the 13 code charges to `units.txt` and `codes.txt` in its run folder, for the behavioural loop.
+The `units` bench runs one transient of the extracted `dac1` at 2.5 MHz. It selects one unit in each of 12 periods, then codes 0 to 12 in 13 more, with units 0 to n − 1 making code n. A period is PH2 followed by PH1, and SEL changes in the middle of the PH1 before its PH2. VX is held at VCMI by an ideal source, and an F element copies that source's current into a linear 10 pF meter capacitor. The charge of a period is the rise of the meter's voltage from the end of one PH1 to the end of the next, each read as the mean over 2 ns with vector masks. Charge that leaves VX while the plates of a code return is therefore counted against that code. The bench writes the 12 unit charges and the 13 code charges to `units.txt` and `codes.txt` in its run folder, for the behavioural loop, and the same charges up to the end of PH2 to `ph2_units.txt` and `ph2_codes.txt`. The deck's reference resistance is the parameter `rref`, 100 Ω unless `--at rref=...` gives another.
 
-`ratio_error_pct` is the worst |Q_k / mean(Q) − 1| of the 12 unit charges as read, each including the small charge that the top-plate switches leave in every period (the code-0 charge). The post script `mbale.checks.unit_model` takes the code-0 charge out of each unit, compares it with 2·Ca·(w + dw)(l + dw) of its two MIMs at the run's capacitor corner plus its extracted capacitance to VTOP and to VX, and prints the worst distance. At tt the model of unit 0 is 2007.04 fF of MIM plus 87.18 fF of wiring, and the bench reads 2095.37 fC, 0.055 % more. Every unit sits between 0.054 % and 0.056 % above its own model at tt, so the model follows each unit's wiring to within about 10 ppm, and the common excess is charge that the switches add in every period.
-
-The code charges at tt are these. The sum of a code's units is the code-0 charge plus each unit's charge less the code-0 charge.
-
-| Code | Charge (fC) | Sum of its units (fC) | Deviation (fC) | Deviation (ppm of the code) |
-|---|---|---|---|---|
-| 0 | 0.15 | 0.15 | 0.00 | |
-| 1 | 2095.52 | 2095.52 | 0.00 | 0 |
-| 2 | 4190.70 | 4191.22 | −0.53 | −125 |
-| 3 | 6285.66 | 6286.95 | −1.29 | −205 |
-| 4 | 8380.50 | 8382.69 | −2.19 | −261 |
-| 5 | 10475.21 | 10478.39 | −3.17 | −303 |
-| 6 | 12569.54 | 12573.76 | −4.22 | −336 |
-| 7 | 14663.98 | 14669.31 | −5.34 | −364 |
-| 8 | 16758.62 | 16765.14 | −6.52 | −389 |
-| 9 | 18853.23 | 18861.03 | −7.79 | −413 |
-| 10 | 20947.71 | 20956.91 | −9.20 | −439 |
-| 11 | 23041.88 | 23052.74 | −10.85 | −471 |
-| 12 | 25135.18 | 25148.28 | −13.11 | −521 |
-
-The deviation grows about with the square of the code at every corner and reaches −21.9 fC at code 12 at ff_hot. It is not there at the end of PH2. The bench also reads every period's charge at the end of its PH2, and there each code is the sum of its units within 0.02 fC at every corner (`ph2_code_deviation_fc`), so the whole deviation appears while PH2 falls and the VX switch turns off. Its cause in the turn-off has not been traced. Because it depends on the code and not on which units are selected, no selection shapes it, and the behavioural loop must add it to DAC1's output before the INL rows can be judged.
+`ratio_error_pct` is the worst |Q_k / mean(Q) − 1| of the 12 unit charges as read, each including the charge that the top-plate switches leave in every period (the code-0 charge, about −40 fC). The post script `mbale.checks.unit_model` takes the code-0 charge out of each unit, compares it with 2·Ca·(w + dw)(l + dw) of its two MIMs at the run's capacitor corner plus its extracted capacitance to VTOP and to VX, and prints the worst distance. At tt the model of unit 0 is 2094.216 fF and the bench reads 2094.226 fC, 4.8 ppm more, and every unit lies 4.3 ppm to 4.8 ppm above its model. The first drawing's units lay 0.055 % above theirs, a charge that its 80 µm VX switch added in every period.
 
 ## Settling
 
-The `settle` bench selects all 12 units, steps them from VREFN to VREFP in one PH2 after a reset PH1, and returns them in the following PH1. Its PH2 lasts 600 ns, three times the PH2 of a 2.5 MHz clock, so that a step slower than the 200 ns of the settling row reads as such. VREFP and VREFN are each driven through 100 Ω from ideal sources, and VX is held at VCMI by the same ideal source and meter as in the `units` bench, read from the end of the reset PH1. `settle_ns` is the time from the start of the PH2 edge until the charge stays within 0.01 % of its value at the end of PH2. The band is taken about the end of PH2 and not about the end of the period, because the charge into VX drops by 93 fC at tt (0.37 % of the step, 66 fC to 118 fC over the corners) when PH2 falls and the VX switch turns off. That step is the same in every period, and the `units` bench counts it. `vtop_min_v` is the lowest VTOP over the whole period, PH1 included, where the 12 plates return while MRESET holds VTOP.
+The `settle` bench selects all 12 units, steps them from VREFN to VREFP in one PH2 after a reset PH1, and returns them in the following PH1. Its PH2 lasts 600 ns, three times the PH2 of a 2.5 MHz clock, so that a step slower than the 200 ns of the settling row reads as such. VREFP and VREFN are each driven through 100 Ω from ideal sources, and VX is held at VCMI by the same ideal source and meter as in the `units` bench, read from the end of the reset PH1. `settle_ns` is the time from the start of the PH2 edge until the charge stays within 0.01 % of its value at the end of PH2. The band is taken about the end of PH2 and not about the end of the period, because the charge into VX drops when PH2 falls and MDUMP opens (by 1.7 fC to 2.8 fC over the corners, against 66 fC to 118 fC with the first drawing's switch). That step is the same in every period, and the `units` bench counts it. `vtop_min_v` is the lowest VTOP over the whole period, PH1 included, where the 12 plates return while MRESET holds VTOP.
 
-At ss_cold the bench reads 48.75 ns. The `switch_resistance` bench on the same netlist gives MP 264.87 Ω and MDUMP 18.07 Ω, and the `units` bench gives 2345.1 fC per unit, so τ = (100 Ω + 264.87 Ω / 12 + 18.07 Ω) · 12 · 2.3451 pF = 3.944 ns and 9.2 τ = 36.3 ns. With the 2.55 ns from the PH2 edge to the turn-on of MP (`switch_check` on the same netlist), the estimate is 38.9 ns, 20 % short of the bench. The estimate is a small-signal one. When the 12 plates start to move, their current through the shared 100 Ω pulls VREFP down until MP, whose gate drive at ss_cold is only 0.28 V above its threshold, carries little current, so the first part of the step is a slew. A copy of that run with VREFP written out shows VREFP at 1.11 V 4 ns after the PH2 edge and still below 1.16 V 15 ns after it, while the plates climb from 0.3 V to 1.0 V. With wire resistance (`signoff sim signoff/dac1_rc.toml settle --corner tt`) the bench reads 40.15 ns at tt, against 36.60 ns on the signed-off netlist.
+The step settles in two parts. While GF is high, the plates charge through MBOOST and MDUMP in parallel, and after GF falls, MDUMP alone settles what is left. While MBOOST is on, the charge into VX stands 48 fC to 57 fC above its final value, about the charge of MBOOST's channel, and most of that returns when MBOOST opens. The settling time is therefore about the GF fall time plus a few time constants of the narrow path, and the slowest corner is ss_hot, where both the one-shot and MDUMP are slowest. The guide "DAC1 charge path time constant" gives the on-resistances of both paths by hand and from the `switch_resistance` bench, and their time constants against these figures: 5.0 ns and 28.1 ns at ss_hot on the netlist with capacitance only. Sign-off judges the row on the netlist with capacitance only. With wire resistance the step is longer at every corner, by 1.2 ns at ss_hot and by up to 37 ns at ss_cold, and the worst, 112.65 ns at ss_hot, is 44 % inside the limit.
 
 ## Charge measurement
 
-The meter deck is proven on ideal parts. `tests/test_benches.py` runs the `units` deck on `tests/cases/units/ideal_dac1.spice`, a stand-in with linear capacitors and ideal switches, with one unit of exactly 1.02 times the others. It reads 1.0200 within 10 ppm under the deck's own solver settings and under `reltol=1e-5 maxord=1`, and reads each code as the sum of its capacitors within 10 ppm. The same file checks `ratio_error_pct` with the worst unit first, last, large and small, `plate_error_uv` against a single RC by hand, and `settle_ns` and `vtop_min_v` against the time constant and the divider of an ideal path, among them a path that settles in 205 ns and one whose VTOP dips to −0.21 V, each just past its row's limit.
+The meter deck is proven on ideal parts. `tests/test_benches.py` runs the `units` deck on `tests/cases/units/ideal_dac1.spice`, a stand-in with linear capacitors and ideal switches, with one unit of exactly 1.02 times the others. It reads 1.0200 within 10 ppm under the deck's own solver settings and under `reltol=1e-5 maxord=1`, and reads each code as the sum of its capacitors within 10 ppm. The same file checks `ratio_error_pct` with the worst unit first, last, large and small, `plate_error_uv` against a single RC by hand, and `settle_ns` and `vtop_min_v` against the time constant and the divider of an ideal path, among them a path that settles in 205 ns and one whose VTOP dips to −0.21 V, each just past its row's limit. The hand value of `plate_error_uv` is that of the worst period, code 12, where the other 11 plates pull VREFP down for 100 Ω · 11 pF at the PH2 edge and so start the slow plate that much later.
 
-On the extracted cell the charge is sensitive to how the solver steps through the fall of PH2. With 1 ns ramps drawn as plain PULSE sources, the solver crossed the turn-off of the VX switch in steps of up to 0.3 ns, and single unit charges moved by up to 5 fC (0.25 %) between solver settings. In the first signoff run with such clocks, 8 of 30 samples read 0.18 % to 0.23 %. In each of the four that were examined (samples 10, 25, 26 and 28) the high figure came from one or two units 4 fC to 5 fC below the rest. Copies of the decks of samples 10, 26 and 28, run under the tool's ngspice start-up file, moved those units back with other solver settings or with the stepped falls below. The deck therefore draws both falls as ten 100 ps steps. With them, copies of the deck of sample 10 read every unit within 0.01 fC of each other with gear at 20 ns and at 5 ns maximum steps and with the trapezoidal rule at 2 ns, and within 0.11 fC of a run with plain clocks at reltol = 1e-5, which needs about three times the iterations. Sample 10 read 0.231 % in that first run and reads 0.032 % now.
+On the extracted cell the charge is sensitive to how the solver steps. With 1 ns ramps drawn as plain PULSE sources the solver crossed the turn-off of the first drawing's VX switch in steps of up to 0.3 ns, single unit charges moved by up to 5 fC between solver settings, and 8 of 30 samples read 0.18 % to 0.23 % in unit ratio. The deck therefore draws both falls of the clocks as five 200 ps steps. Ten steps of 100 ps, as in the first deck, gave a ratio error 0.0001 % higher and a code linearity 0.04 ppm higher on the drawn cell at tt. With the narrow VX switch the plates also settle over most of each phase at the slow corners, and with the solver's steps up to 20 ns the code charges kept that settling in them: on a 5 µm switch at ss_hot the code linearity read 69.6 ppm with 20 ns steps and 6.5 ppm with 2 ns or 1 ns steps. The deck therefore limits the step to 2 ns.
+
+The code linearity of the drawn cell at tt under other solver settings, on copies of the sign-off run's deck, is this.
+
+| Settings | `code_linearity` (ppm) | `ratio_error_pct` | Time |
+|---|---|---|---|
+| the deck's (gear, reltol 1e-3, steps up to 2 ns) | 0.98 | 0.01446 | 44 s |
+| steps up to 1 ns | 0.99 | 0.01449 | 56 s |
+| reltol 1e-6, steps up to 1 ns, tstep 0.5 ns | 1.02 | 0.01448 | 174 s |
+| reltol 1e-5 | 3.23 | 0.01494 | 97 s |
+| reltol 1e-4 | 8.61 | 0.01628 | 67 s |
+| reltol 1e-4, steps up to 1 ns | −7.13 | 0.01743 | 59 s |
+
+The deck's figure agrees with the tightest run within 0.04 ppm, and every charge of the two differs by the same 0.075 fC. Under the intermediate tolerances, single-unit periods read up to 0.13 fC (reltol 1e-4) and 0.04 fC (reltol 1e-5) off from the tightest run, in no order, while the code periods stay within 0.045 fC. The sum of the units then carries that scatter into the figure. Why those tolerances scatter the single-unit periods was not traced, and the other corners and the samples were not run under them. The times are wall times with two to five runs at once on eight cores.
 
 ## Switch cell
 
@@ -90,23 +182,15 @@ Each unit's slot is 15.5 µm wide. Its driver gates sit in the shared driver row
 
 | Device | Size | On when | Gate driven by |
 |---|---|---|---|
-| MP, VREFP switch | pfet_01v8, 12 fingers of 3 µm, L = 0.15 µm | delayed PH2 AND SEL[k] | GP = NAND(P2D, SEL[k]) |
+| MP, VREFP switch | pfet_01v8, 6 fingers of 3 µm, L = 0.15 µm | delayed PH2 AND SEL[k] | GP = NAND(P2D, SEL[k]) |
 | MN, VREFN switch | nfet_01v8, 2 fingers of 3 µm, L = 0.15 µm | delayed PH1 OR (delayed PH2 AND NOT SEL[k]) | GN = NAND(HOLDB, P1DB), HOLDB = NAND(P2D, NOT SEL[k]) |
-| MRESET | nfet_01v8, 16 fingers of 5 µm, L = 0.15 µm | PH1 | PH1 |
-| MDUMP | nfet_01v8, 16 fingers of 5 µm, L = 0.15 µm | PH2 | PH2 |
+| MRESET, VCMI switch | nfet_01v8, 16 fingers of 5 µm, L = 0.15 µm | PH1 | PH1 |
+| MBOOST, wide VX switch | nfet_01v8, 8 fingers of 5 µm, L = 0.15 µm | the first 20 ns to 56 ns of PH2 | GF from the one-shot |
+| MDUMP, narrow VX switch | nfet_01v8, 1 finger of 2.5 µm, L = 0.15 µm | PH2 | PH2 |
 
 The phase generator at the right end of the row makes P1DB and P2D from PH1 and PH2. Each phase passes a slow inverter (L = 2 µm, W = 0.42 µm on both sides) and an inverter, and a NAND of the phase with its delayed copy gives the delayed phase. It turns on late and off at once. The delayed phases run the length of the row on two met2 tracks.
 
-The plan's target is 0.01 % settling of the whole path in under 50 ns at the worst corner, with 100 Ω in each reference. The extracted netlist adds 1.4 to 3.5 times the schematic's on-resistance to every switch, so the switches are sized on the extracted readings of the `switch_resistance` bench. The guide "DAC1 charge path time constant" gives the on-resistances by hand from the kit's model parameters, from the schematic and from the extracted cell, and the time constant τ = (100 Ω + R_bottom/12 + R_top)·12·Cu of the whole path with Cu = 2.344 pF at the high-capacitance corner. Its worst cases are these.
-
-| Corner | Phase | Resistances from | τ | 9.2 τ |
-|---|---|---|---|---|
-| ss_hot | PH1, plates to VREFN | extracted `dac1` | 5.262 ns | 48.41 ns |
-| ss_cold | PH2, plates to VREFP | extracted `dac1` | 5.122 ns | 47.12 ns |
-| ss_hot | PH1 | schematic | 4.201 ns | 38.65 ns |
-| ss_hot | PH1 | hand | 4.095 ns | 37.67 ns |
-
-The extracted estimate meets the target by 1.6 ns. The `settle` bench below measures 48.75 ns at ss_cold, longer than these estimates because the first part of the step is a slew (see Settling).
+The one-shot makes GF = PH2 AND NOT (PH2 delayed). PH2 is inverted, and an inverter of L = 4 µm, W = 0.42 µm on both sides charges its output CD and a 4 µm by 4 µm nfet gate capacitor from VDD once PH2 rises. An inverter turns CD into DLYB, and a NAND of PH2 and DLYB with an inverter after it drives GF. When PH2 falls, the same delay inverter discharges CD during PH1, so GF follows the next PH2 up at once. LVS compares the capacitor and the delay inverter by width and length like any other device.
 
 ## Switch-level check
 
@@ -114,23 +198,27 @@ The `switch_check` bench runs three clock periods at 2.5 MHz on the extracted `d
 
     make switch-check
 
-which calls `signoff sim signoff/dac1_rc.toml switch_check --corner ss_cold` and draws the picture below from the run's `switch_check.txt`. The same bench runs on the signed-off netlist, which has capacitance only, with `signoff sim signoff/dac1.toml switch_check --corner ss_cold`. The first column below took 1 min 52 s, extraction included, in a run made when `signoff/dac1.toml` itself still extracted wire resistance.
+which calls `signoff sim signoff/dac1_rc.toml switch_check --corner ss_cold` and draws the picture below from the run's `switch_check.txt`. The same bench runs on the signed-off netlist, which has capacitance only, with `signoff sim signoff/dac1.toml switch_check --corner ss_cold`.
 
 | Figure | ss_cold, with wire resistance | ss_cold, capacitance only | Meaning |
 |---|---|---|---|
 | `overlap_ns` | 0 | 0 | longest time that MP and MN of one unit are both on (GP below VDD − 0.4 V and GN above 0.4 V) |
-| `p2_delay_ns` | 2.75 ns | 2.55 ns | least delay from PH2's rise to GP's fall in a selected unit |
-| `hold_delay_ns` | 2.56 ns | 2.38 ns | least delay from PH2's rise to GN's rise in an unselected unit |
+| `p2_delay_ns` | 2.56 ns | 2.39 ns | least delay from PH2's rise to GP's fall in a selected unit |
+| `hold_delay_ns` | 2.57 ns | 2.40 ns | least delay from PH2's rise to GN's rise in an unselected unit |
 | `p1_delay_ns` | 1.56 ns | 1.46 ns | least delay from PH1's rise to GN's rise in a unit that was selected |
-| `vtop_min_v` | 0.348 V | 0.344 V | lowest VTOP after the first PH1 |
+| `vtop_min_v` | 0.339 V | 0.340 V | lowest VTOP after the first PH1 |
 
-Every unit's figures lie within 15 ps of these. The same bench on the schematic (`--schematic`, 8.8 s) gives no overlap, 1.46 ns, 1.33 ns and 0.90 ns for the three delays, and 0.183 V for VTOP. The extracted delays are longer because the drivers charge the switch gates through the extracted poly and wiring. The first stage of the delay was compared with a hand estimate on the schematic, in a run made before the switches were resized, which does not change that stage: the slow inverter's output falls 0.45 ns after PH1's rise, where its 23 µA of pull-down current at ss and −40 °C into about 3 fF gives 0.39 ns, or 0.45 ns with the Miller charge.
+The bottom-plate switches turn on 2.4 ns after PH2 rises, so MBOOST, which GF turns on within a gate delay or two of PH2, holds VTOP before any plate moves. The first stage of the delay was compared with a hand estimate on the schematic of an earlier drawing, whose phase generator is the same: the slow inverter's output falls 0.45 ns after PH1's rise, where its 23 µA of pull-down current at ss and −40 °C into about 3 fF gives 0.39 ns, or 0.45 ns with the Miller charge.
 
 ![Driver gates, bottom plates and VTOP around the first PH2 rise at ss_cold](figures/dac1_switch_check.png)
 
 ## Layout
 
-The array keeps its own cell, with its joining bars below it. Below them, the VREFP and VREFN rails run on met3 over the whole row, then come the switches, a p-tap strip tied to the ring, and the driver row with its VSS and VDD rails. The driver row's n-well runs the length of the row and would cut the NMOS switches off from the row's VSS taps, so the p-tap strip above the switches keeps every n-diffusion within 15 µm of a tap. The top-plate switches sit right of the VTOP bar at the top, with VTOP brought to their drains on a met5 tongue of the bar and a via stack.
+The array keeps its own cell, with its joining bars below it. Below them, the VREFP and VREFN rails run on met3 over the whole row, then come the switches, a p-tap strip tied to the ring, and the driver row with its VSS and VDD rails. The driver row's n-well runs the length of the row and would cut the NMOS switches off from the row's VSS taps, so the p-tap strip above the switches keeps every n-diffusion within 15 µm of a tap.
+
+The one-shot is a short row of its own right of the last switch cell, mirrored onto the driver row so that the two share its VDD rail, with its own VSS rail on top, tied to the ring. Its delay capacitor sits above it, with its body bar bridged down to that rail. GF rises on met4 up the right edge, 0.5 µm clear of the array, beside the met3 risers of PH1 and PH2.
+
+The top-plate switches sit right of the VTOP bar at the top: MBOOST, MDUMP, the VTOP via stack and MRESET from left to right. VTOP reaches their drains on a met5 tongue of the bar and the via stack, the two VX switches share their source bar, and their gates are reached by GF on met4, PH2 on met3 and, for MRESET, PH1 on met3.
 
 ![Switches and drivers of units 0 and 1](figures/dac1_switches.png)
 
@@ -140,29 +228,30 @@ These runs were made on the layout described here.
 
 | Command | Result | Duration |
 |---|---|---|
-| `signoff run signoff/dac1.toml` | OPEN: drc, lvs and pex pass for `dac1_array` and `dac1`, the area goal passes, the rows `unit_ratio_error`, `unit_ratio_error_mc`, `settling`, `vtop_min` and `unit_coupling` are met, the DWA and INL rows are open, and the nine planted faults of that run are caught (the tenth, `no_dummy_ring`, was added after it) | 12 min 29 s on 8 cores, 56 min of processor time |
-| `signoff run signoff/primitives.toml` | OPEN: drc, lvs and pex pass for all 16 test cells; no row judges them yet | 11.6 s |
-| `signoff sim signoff/dac1.toml switch_check --corner ss_cold`, run while that configuration still extracted wire resistance, as `signoff/dac1_rc.toml` does now | the first column of the switch-level check | 1 min 52 s |
-| `signoff sim signoff/dac1.toml switch_check --corner ss_cold` | the second column | under 1 min |
-| `signoff sim signoff/dac1.toml switch_resistance --corner tt,ss_cold,ss_hot`, run while that configuration still extracted wire resistance | the extracted on-resistances of "DAC1 charge path time constant" | 62 s |
-| `signoff sim signoff/dac1.toml switch_resistance --corner ss_cold,ss_hot,tt` | the on-resistances of the signed-off netlist (Settling) | under 1 min |
-| `signoff sim signoff/dac1_rc.toml settle --corner tt` | 40.15 ns with wire resistance | about 4 min |
+| `.ci/run` on a clean clone, under `taskset -c 0,1` with an empty HOME | exit 0: `make test` 489 passed, both sign-off runs OPEN with only the rows of `signoff/pending` open | 13 min 27 s, 26.1 min of processor time for the whole run |
+| `signoff run signoff/dac1.toml`, within that run on two cores | OPEN: drc, lvs and pex pass for `dac1_array` and `dac1`, the area goal passes, the rows `unit_ratio_error`, `unit_ratio_error_mc`, `code_linearity`, `code_linearity_mc`, `settling`, `vtop_min` and `unit_coupling` are met, the DWA and INL rows are open, and the 10 planted faults are caught | 776 s, of which spec 568 s and faults 207 s |
+| `signoff run signoff/primitives.toml`, within that run | OPEN: drc, lvs and pex pass for all 16 test cells; no row judges them yet | 7 s |
+| `signoff run signoff/dac1.toml` on eight cores | the figures of this datasheet, the same as in the two-core run | 7 min 39 s, with other runs beside it |
+| `signoff sim signoff/dac1_rc.toml settle` | the settling figures with wire resistance | about 1.5 min for two corners |
+| `signoff sim signoff/dac1.toml units --corner tt --samples 0 --at rref=1m` | 1.82 ppm of code linearity with 1 mΩ references | 39 s |
+| `make switch-check` | the first column of the switch-level check and its picture | 1 min 4 s |
+| `signoff sim signoff/dac1.toml switch_check --corner ss_cold` | the second column | 7 s |
 
-In the sign-off run each `units` run took 59 s to 80 s and each `settle` run 25 s to 29 s, with eight runs at a time. The plan budgets 10 s for one `units` run and 15 min of one core for the whole `dac1` run, and both are missed by about six and four times. The 25 periods of the deck, the 434 transistors of the extracted cell and the stepped falls that the charge needs set the time of a run, and the 35 runs of the rows and the 10 of the two faults on the unit ratio row set the number.
+Within the two-core run each `units` run took about 30 s of one core, against 59 s to 80 s with eight runs at a time for the first drawing. The `dac1` run has 35 `units` runs for its rows and 10 for the two faults on the unit ratio row, 5 `settle` runs and the coupling command, and the whole of CI used 26.1 minutes of processor time, so the `dac1` run took less than that, within the 40 minutes that the review set for it. The plan's 10 s for one `units` run and 15 min of one core for the whole `dac1` run are still missed. The redrawn cell extracts 320 transistors against the first drawing's 386, and the deck draws each clock fall in 5 steps instead of 10, but it also limits the time step to 2 ns (Charge measurement).
 
-The shrunk_switch fault draws the VREFP switch of unit 5 with fingers of half the width, in the layout only. LVS reports `XSW5/MP` with half the schematic's width. LVS compares width and length but never the finger count, so `tests/test_dac1.py` counts every switch's fingers against the schematic.
+The shrunk_switch fault draws the VREFP switch of unit 5 with fingers of half the width, in the layout only. LVS reports `XSW5/MP is pfet_01v8 W=18 L=0.15 in the schematic and W=9 L=0.15 in the layout`. LVS compares width and length but never the finger count, so `tests/test_dac1.py` counts every switch's fingers against the schematic, the two VX switches, MRESET and the delay capacitor among them.
 
-Sign-off extracts `dac1` with capacitance only (`parasitics = "c"`). With Magic's resistance networks, the meshes of the VSS and VDD nets alone hold about 8,500 of the netlist's 11,400 resistors, and in trial runs of an early version of the `units` deck one run at tt took 284 s with them, most of it in matrix factorisation, against 59 s with capacitance only. The 35 runs of the units rows would not fit the CI budget. The unit ratio rows depend only on the extracted capacitances, which both extractions share. The settling row loses the wire resistance, which lengthens the step by about 10 % at tt (Settling). `signoff/dac1_rc.toml` keeps the netlist with wire resistance for the timing benches, and CI does not run it.
+Sign-off extracts `dac1` with capacitance only (`parasitics = "c"`). With Magic's resistance networks, the meshes of the VSS and VDD nets alone held about 8,500 of the first drawing's 11,400 resistors, and in trial runs of an early version of the `units` deck one run at tt took 284 s with them against 59 s with capacitance only. The unit ratio and code linearity rows depend on the extracted capacitances and on the switches, which both extractions share. The settling row loses the wire resistance (see Results and Settling). `signoff/dac1_rc.toml` keeps the netlist with wire resistance for the timing benches, and CI does not run it.
 
 The planted faults of the unit capacitors are these.
 
 | Fault | Draws | Caught by | Figure in the faulty copy |
 |---|---|---|---|
 | `cap_2pct_large_lvs` | both halves of unit 3 2 % long in one side (`cap_2pct_large.patch`) | `lvs` | `XARRAY/XC3a` area 1009.9 µm² against 990.12 µm² |
-| `cap_2pct_large_ratio` | the same patch | `spec:unit_ratio_error` | 1.812 % to 1.827 % over the five corners |
-| `half_unit_1pct_large` | one half of unit 3 1 % larger in area (`half_unit_1pct_large.patch`), within the 1 % tolerance of LVS | `spec:unit_ratio_error` | 0.451 % to 0.456 % |
-| `no_dummy_ring` | `dac1_array` without its ring of dummy half-units (`no_dummy_ring.patch`) | `tests/test_layout.py` | `test_dac1_ring_is_full` and `test_dac1_ports_labelled` fail |
+| `cap_2pct_large_ratio` | the same patch | `spec:unit_ratio_error` | 1.843 % to 1.873 % over the five corners |
+| `half_unit_1pct_large` | one half of unit 3 1 % larger in area (`half_unit_1pct_large.patch`), within the 1 % tolerance of LVS | `spec:unit_ratio_error` | 0.459 % to 0.467 % |
+| `no_dummy_ring` | `dac1_array` without its ring of dummy half-units (`no_dummy_ring.patch`) | `tests/test_layout.py` | the layout tests fail |
 
-The dummy ring is checked on the records that the drawing code returns. The check of the plan that reads the ring from the GDS, `mbale.checks.matching` behind `make check-layout`, is not built yet.
+The dummy ring is checked on the records that the drawing code returns. The check of the plan that reads the ring from the GDS, `mbale.checks.matching` behind `make check-layout`, is not built yet, and two layout edits that escaped every check stay listed in `signoff/pending` as `mutation:dummy_capm_removed` and `mutation:guard_ring_gap` until it is.
 
 The DWA rows wait for the DWA pointer logic, and the INL rows for the behavioural loop that will run as the `units` bench's post script. They stay listed in `signoff/pending`.

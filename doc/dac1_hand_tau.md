@@ -1,47 +1,62 @@
 # DAC1 charge path time constant
 
-During PH2 every selected unit of DAC1 is charged through one series path: the 100 Ω reference resistance, the unit's PMOS switch MP to VREFP, the unit capacitor, and MDUMP from VTOP into VX. During PH1 the plates return through MN to VREFN while MRESET holds VTOP at VCMI. With all 12 units switching, the 12 bottom-plate switches and the 12 capacitors are each in parallel, so
+During PH2 every selected unit of DAC1 is charged through one series path: the 100 Ω reference resistance, the unit's PMOS switch MP to VREFP, the unit capacitor, and the top-plate switches from VTOP into VX. Two switches in parallel connect VTOP to VX. MBOOST is wide and is driven by GF, the output of a one-shot that rises with PH2 and falls some tens of ns later. The delay comes from an inverter of L = 4 µm devices charging a 4 µm × 4 µm nfet gate capacitor. MDUMP is narrow and stays on for the whole of PH2. PH2 therefore settles first through MBOOST ∥ MDUMP and, once GF has fallen, through MDUMP alone. Only the narrow MDUMP turns off at the end of PH2, while the plates hold the code, which keeps the code charges linear under the 100 Ω references. MBOOST gives the settling speed. During PH1 the plates return through MN to VREFN while MRESET holds VTOP at VCMI.
 
-τ = (R_ref + R_sw / 12 + R_top) · 12 · C_unit
+| Switch | Device | Fingers | Gate | Connects |
+|---|---|---|---|---|
+| MP | pfet_01v8 | 6 × 3 µm | GP, low in delayed PH2 with SEL | bottom plate to VREFP |
+| MN | nfet_01v8 | 2 × 3 µm | GN, high in delayed PH1 and in delayed PH2 without SEL | bottom plate to VREFN |
+| MBOOST | nfet_01v8 | 8 × 5 µm | GF | VTOP to VX |
+| MDUMP | nfet_01v8 | 1 × 2.5 µm | PH2 | VTOP to VX |
+| MRESET | nfet_01v8 | 16 × 5 µm | PH1 | VTOP to VCMI |
 
-and the charge is within 0.01 % of its final value after 9.2 τ. The design target is 0.01 % settling of the whole path in under 50 ns at the worst corner, with 100 Ω of reference resistance. This guide gives the on-resistances by hand from the kit's model cards, compares them with the schematic and the extracted `dac1`, and gives τ at ss_cold (ss, 1.62 V, −40 °C, capacitors high), ss_hot (ss, 1.62 V, 125 °C, capacitors high) and tt.
+All switches are drawn at L = 0.15 µm. With all 12 units switching, the 12 bottom-plate switches and the 12 capacitors are each in parallel, so each phase settles with
 
-The switches are MP (pfet_01v8, 12 fingers of 3 µm), MN (nfet_01v8, 2 fingers of 3 µm), and MRESET and MDUMP (nfet_01v8, 16 fingers of 5 µm each), all at L = 0.15 µm.
+τ = (R_ref + R_bottom / 12 + R_top) · 12 · C_unit
+
+and the charge is within 0.01 % of its final value after 9.2 τ. In PH2 this gives two time constants:
+
+- τ1 = (100 Ω + R_MP / 12 + R_MBOOST ∥ R_MDUMP) · 12 · C_unit while GF is high,
+- τ2 = (100 Ω + R_MP / 12 + R_MDUMP) · 12 · C_unit after GF has fallen.
+
+In PH1, τ = (100 Ω + R_MN / 12 + R_MRESET) · 12 · C_unit. The design target is 0.01 % settling of the whole path in under 50 ns at the worst corner, with 100 Ω of reference resistance, and the settling row of the specification allows 200 ns. This guide gives the on-resistances by hand from the kit's model cards, compares them with the schematic and both extractions of `dac1`, and compares τ with the `settle` bench at the five corners of the sign-off.
 
 ## Model parameters
 
-The kit's continuous model set bins its BSIM4 cards by the width of one finger, and every finger of MP and MN now lies on the 3 µm edge between the 1–3 µm and 3–5 µm bins. With `showmod` on the schematic and extracted copies of the `switch_resistance` deck, run under the sign-off tool's ngspice settings at tt, ss_cold and ss_hot, both netlists give MP `pshort_model.24` (vth0 = −0.956084 V), MN `nshort_model.24` (vth0 = 0.530486 V) and MDUMP `nshort_model.16` (vth0 = 0.497681 V). The reported wmin and wmax are 3 µm and 5 µm for MP and MN and 5 µm and 7 µm for MDUMP. The schematic and the extracted netlist therefore use the same bins, although the schematic draws each switch as one instance with nf and the extraction draws one w = 3 or w = 5 instance per finger.
+The kit's continuous model set bins its BSIM4 cards by the width of one finger. Every finger of MP and MN lies on the 3 µm edge between the 1–3 µm and 3–5 µm bins, the 5 µm fingers of MRESET and MBOOST lie on the 5 µm edge, and the single 2.5 µm finger of MDUMP lies inside the 1–3 µm bin. With `showmod` on copies of the `switch_resistance` deck, MP uses `pshort_model.24` (vth0 = −0.956084 V, wmin 3 µm, wmax 5 µm), MN `nshort_model.24` (vth0 = 0.530486 V), MRESET and MBOOST `nshort_model.16` (vth0 = 0.497681 V, 5 µm to 7 µm) and MDUMP `nshort_model.32` (vth0 = 0.759049 V, 1 µm to 3 µm). MDUMP takes the same bin on the extracted netlist. The schematic draws each switch as one instance with nf, and the extraction draws one w = 3, w = 5 or w = 2.5 instance per finger.
 
-Each card holds a base value P0 and the terms lP, wP and pP, and BSIM4 (binunit 2) uses P = P0 + lP/L_eff + wP/W_eff + pP/(L_eff·W_eff) with W_eff the width of one finger. The binned values are far from the base values in these cards (MN carries ute = −21.70 as P0 but −1.32 in effect), so only the binned values are meaningful. At the tt geometry they are:
+Each card holds a base value P0 and the terms lP, wP and pP, and BSIM4 (binunit 2) uses P = P0 + lP/L_eff + wP/W_eff + pP/(L_eff·W_eff) with W_eff the width of one finger. The binned values are far from the base values in these cards (MN carries ute = −21.70 as P0 but −1.32 in effect, and MDUMP's vth0 of 0.759 V becomes 0.443 V), so only the binned values are meaningful. At the tt geometry they are:
 
-| Parameter | MP (pfet_01v8) | MN (nfet_01v8) | MDUMP, MRESET (nfet_01v8) |
-|---|---|---|---|
-| Bin (bounds of L, W per finger) | `pshort_model.24` (0.15–0.18 µm, 3–5 µm) | `nshort_model.24` (0.15–0.18 µm, 3–5 µm) | `nshort_model.16` (0.15–0.18 µm, 5–7 µm) |
-| vth0 (V) | −1.045 | 0.4397 | 0.4197 |
-| k1, k2 | 1.317, −0.3039 | 0.9071, −0.1300 | 0.9017, −0.1207 |
-| kt1, kt2 (V) | −0.695, −0.122 | −0.251, −0.0289 | −0.240, −0.0292 |
-| u0 (m²/V·s), ute | 3.079e-3, −0.300 | 0.02633, −1.319 | 0.01412, 0.000 |
-| ua (m/V), ua1 | −2.48e-9, 1.35e-10 | −1.18e-9, −2.39e-11 | −2.38e-9, 1.81e-9 |
-| ub (m²/V²), ub1 | 2.29e-18, 3.93e-19 | 1.91e-18, 7.08e-19 | 2.68e-18, −6.11e-19 |
-| lpe0, lpeb (nm) | 0, 0 | 103.25, −70.82 | 103.25, −70.82 |
-| dvt0, dvt1 | 4.4955, 0.294 | 0, 0.53 | 0, 0.53 |
-| k3 | −15.845 | 2 | 2 |
-| toxe (nm) | 4.23 | 4.148 | 4.148 |
-| lint, wint at tt (nm) | −13.99, 7.30 | 11.93, 21.86 | 11.93, 21.86 |
-| rdsw (Ω·µm), prwg | 547.88, 0.1376 | 65.968, 0.0215 | 65.968, 0.0215 |
-| Sheet resistance of the instance (Ω/sq) | 361·nf/w + 1489 | 89.1·nf/w + 443.5 | 89.1·nf/w + 443.5 |
-| tnom (°C) | 30 | 30 | 30 |
+| Parameter | MP (pfet_01v8) | MN (nfet_01v8) | MDUMP (nfet_01v8) | MRESET, MBOOST (nfet_01v8) |
+|---|---|---|---|---|
+| Bin (bounds of L, W per finger) | `pshort_model.24` (0.15–0.18 µm, 3–5 µm) | `nshort_model.24` (0.15–0.18 µm, 3–5 µm) | `nshort_model.32` (0.15–0.18 µm, 1–3 µm) | `nshort_model.16` (0.15–0.18 µm, 5–7 µm) |
+| vth0 (V) | −1.045 | 0.4397 | 0.4429 | 0.4197 |
+| k1, k2 | 1.317, −0.3039 | 0.9071, −0.1300 | 0.9071, −0.1299 | 0.9017, −0.1207 |
+| kt1, kt2 (V) | −0.695, −0.122 | −0.251, −0.0289 | −0.248, −0.0289 | −0.240, −0.0292 |
+| u0 (m²/V·s), ute | 3.079e-3, −0.300 | 0.02633, −1.319 | 0.02632, −1.319 | 0.01412, 0.000 |
+| ua (m/V), ua1 | −2.48e-9, 1.35e-10 | −1.18e-9, −2.39e-11 | −1.18e-9, −2.38e-11 | −2.38e-9, 1.81e-9 |
+| ub (m²/V²), ub1 | 2.29e-18, 3.93e-19 | 1.91e-18, 7.08e-19 | 1.91e-18, 7.08e-19 | 2.68e-18, −6.11e-19 |
+| lpe0, lpeb (nm) | 0, 0 | 103.25, −70.82 | 103.25, −70.82 | 103.25, −70.82 |
+| dvt0, dvt1 | 4.4955, 0.294 | 0, 0.53 | 0, 0.53 | 0, 0.53 |
+| k3 | −15.845 | 2 | 2 | 2 |
+| toxe (nm) | 4.23 | 4.148 | 4.148 | 4.148 |
+| lint, wint at tt (nm) | −13.99, 7.30 | 11.93, 21.86 | 11.93, 21.86 | 11.93, 21.86 |
+| rdsw (Ω·µm), prwg | 547.88, 0.1376 | 65.968, 0.0215 | 65.968, 0.0215 | 65.968, 0.0215 |
+| Sheet resistance of the instance (Ω/sq) | 361·nf/w + 1489 | 89.1·nf/w + 443.5 | 89.1·nf/w + 443.5 | 89.1·nf/w + 443.5 |
+| tnom (°C) | 30 | 30 | 30 | 30 |
 
-All values come from the model file of the continuous set (`sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__nfet_01v8` subcircuits). The ss corner changes only the following, all from the ss parameter file of the continuous set:
+At its own geometry the 1–3 µm bin gives MDUMP almost the values of MN's bin, with vth0 3 mV higher. All values come from the model file of the continuous set (`sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__nfet_01v8` subcircuits). The ss corner changes only the following, all from the ss parameter file of the continuous set:
 
 | ss shift | Value | Effect on these devices |
 |---|---|---|
-| `sw_vth0` of pfet_01v8 | −0.01 V, scaled by the geometry factors of the subcircuit's `delvto` | −21.6 mV on MP |
-| `sw_vth0` of nfet_01v8 | +0.015 V, scaled likewise | +22.7 mV on MN, +20.7 mV on MDUMP |
+| `sw_vth0` of pfet_01v8 | −0.01 V, scaled by the geometry factors of the subcircuit's `delvto` | −21.9 mV on MP |
+| `sw_vth0` of nfet_01v8 | +0.015 V, scaled likewise | +22.7 mV on MN, +20.7 mV on MRESET, +20.8 mV on MBOOST, +26.0 mV on MDUMP |
 | `sw_polycd` | 5.5 nm off lint | Leff 11 nm longer |
 | `sw_activecd` | 22.5 nm on wint | Weff 45 nm narrower per finger |
 
 The ss file also sets `sw_tox_lv_corner`, `sw_u0_*` and `sw_vsat_*`, but the `deltox`, `mulu0` and `mulvsat` lines that would apply them are commented out in the subcircuits. At ss, toxe, u0 and vsat are therefore the typical values. The binned parameters are evaluated again at the ss L_eff and W_eff.
+
+The geometry factors of `delvto` take the instance's w. That is the total width in the schematic but the width of one finger in the extracted netlist, so the extracted fingers get a larger shift (−24.3 mV on MP, +25.0 mV on MN, +23.2 mV on MRESET and MBOOST). This is why the extracted switches read the same as the schematic at tt but up to 0.9 % apart at the ss and ff corners. MDUMP is one finger in both and reads the same at every corner.
 
 ## Hand computation
 
@@ -51,95 +66,176 @@ Each switch is taken in deep triode at small V_DS, at the voltage its source has
 |---|---|---|
 | MP | 1.3 (source at VREFP, gate at 0 V) | VDD − 1.3 (body at VDD) |
 | MN | VDD − 0.3 (source at VREFN) | 0.3 |
-| MDUMP, MRESET | VDD − 0.4 (source at 0.4 V) | 0.4 |
+| MRESET, MBOOST, MDUMP | VDD − 0.4 (source at 0.4 V) | 0.4 |
 
 The threshold is the BSIM4 expression with φs = 0.825 V and V_bi = 1.017 V (from ndep = 1.7e17 cm⁻³ and nsd = 1e20 cm⁻³ at tnom): vth0 plus the ss shift, the body effect with its lpeb factor, the lateral-doping term k1(√(1 + lpe0/L_eff) − 1)√φs, the narrow-width term of k3 and dvt0w, the short-channel term of dvt0, the DIBL term at 10 mV, and (kt1 + kt2·V_BS)(T/Tnom − 1). The lateral-doping term raises the nfet threshold by about 0.28 V, and the dvt0 term lowers the pfet threshold by 0.27 V to 0.33 V, so neither can be left out. The mobility is u0·(T/Tnom)^ute divided by the mobmod 0 degradation term at E = (V_GS − V_th + 2 V_th)/toxe, with ua, ub and uc corrected by ua1, ub1 and uc1. The on-resistance is
 
 R_on = [L_eff / (μ_eff C_ox W_eff (V_GS − V_th)) + R_DSW / W_eff] / nf + 2 R_sh · 0.14 / w
 
-where the last term is the source and drain diffusion resistance that the subcircuit adds through nrs and nrd. At ss_cold this gives:
+where the last term is the source and drain diffusion resistance that the subcircuit adds through nrs and nrd. R_sh depends on nf/w alone, so for a given finger width every term scales as 1/nf. MP at 6 fingers is therefore twice the earlier 12-finger MP, apart from the 0.2 mV that its ss shift gains from the smaller w, and MBOOST is exactly twice MRESET. At ss_cold this gives:
 
-| Quantity | MP | MN | MDUMP |
-|---|---|---|---|
-| vth0 + ss shift (V) | 1.052 | 0.485 | 0.457 |
-| Body effect and lateral doping (mV) | 112 | 324 | 339 |
-| Narrow width and short channel (mV) | −285 | 2 | 1 |
-| Temperature shift (mV) | 143 | 56 | 56 |
-| V_th (V) | 1.022 | 0.867 | 0.853 |
-| V_th at the schematic operating point (V) | 1.033 | 0.866 | 0.853 |
-| V_GS − V_th (V) | 0.278 | 0.453 | 0.367 |
-| μ_eff (cm²/V·s) | 114 | 432 | 413 |
-| L_eff, W_eff per finger (µm) | 0.189, 2.940 | 0.137, 2.911 | 0.137, 4.911 |
-| Channel (Ω) | 206.7 | 144.3 | 13.85 |
-| R_DSW (Ω) | 15.0 | 11.2 | 0.83 |
-| Diffusion, both ends (Ω) | 12.5 | 22.1 | 1.62 |
-| R_on by hand (Ω) | 234.2 | 177.6 | 16.3 |
+| Quantity | MP | MN | MRESET | MBOOST | MDUMP |
+|---|---|---|---|---|---|
+| vth0 + ss shift (V) | 1.053 | 0.485 | 0.457 | 0.457 | 0.489 |
+| Body effect and lateral doping (mV) | 112 | 324 | 339 | 339 | 340 |
+| Narrow width and short channel (mV) | −284 | 2 | 1 | 1 | 3 |
+| Temperature shift (mV) | 143 | 56 | 56 | 56 | 55 |
+| V_th (V) | 1.023 | 0.867 | 0.853 | 0.853 | 0.886 |
+| V_th at the schematic operating point (V) | 1.033 | 0.866 | 0.853 | 0.853 | 0.886 |
+| V_GS − V_th (V) | 0.277 | 0.453 | 0.367 | 0.367 | 0.334 |
+| μ_eff (cm²/V·s) | 114 | 432 | 413 | 413 | 439 |
+| L_eff, W_eff per finger (µm) | 0.189, 2.940 | 0.137, 2.911 | 0.137, 4.911 | 0.137, 4.911 | 0.137, 2.411 |
+| Channel (Ω) | 413.7 | 144.3 | 13.85 | 27.71 | 466.3 |
+| R_DSW (Ω) | 29.9 | 11.2 | 0.83 | 1.67 | 27.2 |
+| Diffusion, both ends (Ω) | 25.0 | 22.1 | 1.61 | 3.23 | 53.7 |
+| R_on by hand (Ω) | 468.6 | 177.6 | 16.3 | 32.6 | 547.1 |
 
-The hand thresholds are within 14 mV of the operating point of the schematic deck at all three corners. The diffusion term agrees exactly with that deck (the internal V_DS of MN is 8.86 mV of 10 mV at ss_cold, or 22.1 Ω).
+The hand thresholds are within 14 mV of the operating point of the schematic deck at tt, ss_cold and ss_hot, and within 1 mV for the nfets. The diffusion term agrees with that deck. At ss_cold the internal V_DS of MN is 8.86 mV of 10 mV, or 22.1 Ω, and that of MDUMP is 9.11 mV, or 53.7 Ω. MDUMP's single narrow finger puts a tenth of its resistance in the diffusion. The hand values were worked at tt, ss_cold and ss_hot only.
 
 ## Simulated on-resistance
 
-The `switch_resistance` bench holds two copies of `dac1` in DC, one in PH2 with every unit selected and one in PH1. It forces bottom plate 0 and VTOP of each copy 10 mV off their settled values and divides 10 mV by the current. The references are ideal sources there, so the readings hold the switch alone. Both switch gates read 0 V and VDD at every corner, as in operation. You run it on the schematic and on the extracted cell with
+The `switch_resistance` bench holds two copies of `dac1` in DC, one in PH2 with every unit selected and one in PH1. It forces a node of each copy 10 mV off its settled value and divides 10 mV by the current of that source. The references and VX are ideal sources there, so the readings hold the switches and their wiring alone.
 
-    signoff sim signoff/dac1.toml switch_resistance --corner tt,ss_cold,ss_hot --schematic --out FOLDER
-    signoff sim signoff/dac1_rc.toml switch_resistance --corner tt,ss_cold,ss_hot --out FOLDER
+| Figure | Copy | Forced node | What it reads |
+|---|---|---|---|
+| `r_mp` | PH2 | BOT0 at VREFP − 10 mV | MP of unit 0, from BOT0 to the VREFP pin |
+| `r_mdump` | PH2 | VTOP at VCMI + 10 mV | the VX switches from VTOP to the VX pin, which in DC is MDUMP alone |
+| `r_mn` | PH1 | BOT0 at VREFN + 10 mV | MN of unit 0, from BOT0 to the VREFN pin |
+| `r_mreset` | PH1 | VTOP at VCMI + 10 mV | MRESET, from VTOP to the VCMI pin |
 
-The first takes about 4 s and the second about 62 s, most of it for the extraction. The extracted column below is the netlist with Magic's wire resistance, which `signoff/dac1.toml` extracted when these runs were made. Sign-off now extracts `dac1` with capacitance only, and on that netlist (`signoff sim signoff/dac1.toml switch_resistance`) the switches read within 1 % of the schematic column, for example MP 264.87 Ω, MN 194.37 Ω and MDUMP 18.07 Ω at ss_cold. Give each its own `--out` folder, because without it both write to the same folder and must not run at the same time. Note that a deck taken out of the run folder must be run with the tool's ngspice start-up file (it sets `ngbehavior=hsa`), because without it the same schematic deck reads MP = 246.20 Ω and MN = 215.23 Ω at ss_cold. The extracted netlist matched the schematic in LVS in that run, with 144 pfet and 24 nfet fingers of w = 3 and 32 nfet fingers of w = 5.
+In DC with PH2 high the one-shot has long timed out, so GF is low (5 nV at ss_cold) and MBOOST is off. The deck prints GP of unit 0 in the PH2 copy and GN in the PH1 copy, and they read 0 V and VDD within 1 mV at every corner, as in operation. The capacitors carry no current in DC.
 
-| Switch | Corner | Hand (Ω) | Schematic (Ω) | Extracted (Ω) |
-|---|---|---|---|---|
-| MP | ss_cold | 234.2 | 262.47 | 357.60 |
-| MN | ss_cold | 177.6 | 193.45 | 370.25 |
-| MDUMP | ss_cold | 16.3 | 17.952 | 52.291 |
-| MRESET | ss_cold | 16.3 | 17.952 | 40.239 |
-| MP | ss_hot | 172.6 | 183.47 | 275.70 |
-| MN | ss_hot | 274.6 | 295.33 | 472.58 |
-| MDUMP | ss_hot | 22.7 | 24.756 | 59.147 |
-| MRESET | ss_hot | 22.7 | 24.756 | 47.693 |
-| MP | tt | 176.7 | 191.80 | 283.45 |
-| MN | tt | 156.4 | 167.33 | 343.58 |
-| MDUMP | tt | 12.8 | 13.713 | 48.015 |
-| MRESET | tt | 12.8 | 13.713 | 35.289 |
+You run the bench on the schematic, on the netlist with capacitance only (the sign-off extraction) and on the netlist with Magic's wire resistance with
 
-The hand values are 6 % to 11 % below the schematic bench for every switch and corner. The rest of the difference lies in BSIM4 terms that the hand formula leaves out, such as the effective gate drive and bulk-charge factor.
+    signoff sim signoff/dac1.toml switch_resistance --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 4 --out FOLDER
+    signoff sim signoff/dac1.toml switch_resistance --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out FOLDER
+    signoff sim signoff/dac1_rc.toml switch_resistance --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out FOLDER
 
-The extracted readings are 1.4 to 3.5 times the schematic ones. The extracted netlist carries the "rc" resistance networks of Magic between the forced plate nodes and the transistors. At the ss_cold operating point of the extracted deck, the channel of each MP finger sees 6.6 mV to 9.0 mV of the 10 mV, MN 4.6 mV and MDUMP 2.7 mV to 3.3 mV, against 9.5, 8.9 and 9.1 mV on the schematic. The rest drops outside the transistor models. Which parts of the network take it has not been traced.
+They take about 3 s, 7 s and 65 s. The last spends most of its time on the operating points of the resistance networks. Give each its own `--out` folder, because the first two otherwise write to the same folder and must not run at the same time. Both extracted netlists matched the schematic in LVS in these runs, with 72 pfet and 24 nfet fingers of w = 3, 24 nfet fingers of w = 5 and one of w = 2.5. Note that a deck taken out of the run folder must be run with the tool's ngspice start-up file, which the tool writes to the `spice` folder under `--out` and which sets `ngbehavior=hsa`. Without it the same schematic deck reads MP = 492.81 Ω and MN = 215.23 Ω at ss_cold.
+
+The bench has no figure for MBOOST. To read it, drive GF high in a copy of the deck (a source `Vgf xph2.gf 0 {vdd}` in each run folder, run with the start-up file). The `r_mdump` figure of that copy is MBOOST ∥ MDUMP, and R_MBOOST = 1 / (1/R_parallel − 1/R_MDUMP). On the netlist with capacitance only it is exactly twice `r_mreset` at every corner, and on the schematic within 0.04 %, which confirms the hand rule above.
+
+| Switch | Corner | Hand (Ω) | Schematic (Ω) | Extracted, capacitance only (Ω) | Extracted, wire resistance (Ω) |
+|---|---|---|---|---|---|
+| MP | tt | 353.3 | 383.6 | 383.6 | 474.54 |
+| MP | ss_cold | 468.6 | 525.36 | 529.75 | 620.7 |
+| MP | ss_hot | 345.2 | 367.06 | 368.29 | 459.27 |
+| MP | ff_cold | | 390.19 | 387.53 | 478.37 |
+| MP | ff_hot | | 293.16 | 292.35 | 383.28 |
+| MN | tt | 156.4 | 167.33 | 167.33 | 278.85 |
+| MN | ss_cold | 177.6 | 193.45 | 194.37 | 305.7 |
+| MN | ss_hot | 274.5 | 295.33 | 296.56 | 408.01 |
+| MN | ff_cold | | 104.68 | 104.45 | 216.07 |
+| MN | ff_hot | | 165.45 | 165.06 | 276.69 |
+| MRESET | tt | 12.8 | 13.713 | 13.713 | 35.599 |
+| MRESET | ss_cold | 16.3 | 17.952 | 18.066 | 40.546 |
+| MRESET | ss_hot | 22.7 | 24.756 | 24.886 | 48 |
+| MRESET | ff_cold | | 8.0347 | 8.0158 | 28.377 |
+| MRESET | ff_hot | | 16.301 | 16.25 | 38.557 |
+| MBOOST | tt | 25.5 | 27.43 | 27.43 | 79.99 |
+| MBOOST | ss_cold | 32.6 | 35.92 | 36.13 | 93.29 |
+| MBOOST | ss_hot | 45.4 | 49.53 | 49.77 | 103.51 |
+| MBOOST | ff_cold | | 16.07 | 16.03 | 68.30 |
+| MBOOST | ff_hot | | 32.60 | 32.50 | 85.23 |
+| MDUMP | tt | 427.2 | 459.52 | 459.52 | 570.56 |
+| MDUMP | ss_cold | 547.1 | 603.52 | 603.52 | 714.35 |
+| MDUMP | ss_hot | 798.5 | 866.99 | 866.96 | 978.03 |
+| MDUMP | ff_cold | | 272.07 | 272.07 | 383.17 |
+| MDUMP | ff_hot | | 432.02 | 432.01 | 543.18 |
+
+The hand values are 6 % to 11 % below the schematic bench for every switch and corner, MDUMP included. The rest of the difference lies in BSIM4 terms that the hand formula leaves out, such as the effective gate drive and bulk-charge factor.
+
+The netlist with capacitance only reads within 0.9 % of the schematic, for the reason given under Model parameters. The netlist with wire resistance reads 1.1 to 4.3 times the schematic, but the difference is nearly the same resistance at every corner: 91 Ω for MP, 111 Ω for MN and MDUMP, 20 Ω to 23 Ω for MRESET and 52 Ω to 57 Ω for MBOOST. It is therefore wiring between the forced nodes and the pins, in series with the devices. Which wires take it has not been traced.
 
 ## Time constant
 
-The capacitance per unit is two half-units, C = Ca (22.25 µm + dw)², plus the extracted coupling of unit 0 to VTOP (87.176 fF, from "Hand check of one unit" in the DAC1 capacitor array datasheet), which moves with the bottom plate and so adds to the charged capacitance. That gives 2.3441 pF at capacitors high (ss_cold and ss_hot) and 2.0942 pF at typical, so 28.129 pF and 25.131 pF for 12 units. The capacitance of VTOP to the substrate is left out, because it sits behind the top-plate switch alone and adds only a fast second pole. R_ref is 100 Ω for both VREFP and VREFN. PH2 uses MP and MDUMP, PH1 uses MN and MRESET, each from the table above.
+C_unit is the charge of one unit alone less the code-0 charge, as the `units` bench's post script writes it in the `measured_fc` column of `post.log` in each run folder. It is taken over a 1 V step, so the charge in fC over 1000 is the capacitance in pF. You get it from
 
-| Corner | Phase | Resistances from | R (Ω) | τ (ns) | 9.2 τ (ns) |
-|---|---|---|---|---|---|
-| ss_cold | PH2 | hand | 135.82 | 3.820 | 35.15 |
-| ss_cold | PH1 | hand | 131.10 | 3.688 | 33.93 |
-| ss_cold | PH2 | schematic bench | 139.82 | 3.933 | 36.18 |
-| ss_cold | PH1 | schematic bench | 134.07 | 3.771 | 34.70 |
-| ss_cold | PH2 | extracted bench | 182.09 | 5.122 | 47.12 |
-| ss_cold | PH1 | extracted bench | 171.09 | 4.813 | 44.28 |
-| ss_hot | PH2 | hand | 137.08 | 3.856 | 35.47 |
-| ss_hot | PH1 | hand | 145.58 | 4.095 | 37.67 |
-| ss_hot | PH2 | schematic bench | 140.05 | 3.939 | 36.24 |
-| ss_hot | PH1 | schematic bench | 149.37 | 4.201 | 38.65 |
-| ss_hot | PH2 | extracted bench | 182.12 | 5.123 | 47.13 |
-| ss_hot | PH1 | extracted bench | 187.07 | 5.262 | 48.41 |
-| tt | PH2 | hand | 127.52 | 3.205 | 29.48 |
-| tt | PH1 | hand | 125.83 | 3.162 | 29.09 |
-| tt | PH2 | schematic bench | 129.70 | 3.259 | 29.99 |
-| tt | PH1 | schematic bench | 127.66 | 3.208 | 29.51 |
-| tt | PH2 | extracted bench | 171.64 | 4.313 | 39.68 |
-| tt | PH1 | extracted bench | 163.92 | 4.119 | 37.90 |
+    signoff sim signoff/dac1.toml units --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out FOLDER
 
-Every estimate meets the 50 ns target. The worst case by hand is 37.67 ns and on the schematic 38.65 ns, both in PH1 at ss_hot, with more than 11 ns to spare. The worst case on the extracted cell is also PH1 at ss_hot, at 48.41 ns, which leaves only 1.59 ns. PH2 on the extracted cell needs 47.12 ns at ss_cold and 47.13 ns at ss_hot. In that extracted PH1 path at ss_hot, the reference resistance is 53 % of R, MRESET 25 % and MN/12 21 %. Every estimate here is also well inside the 200 ns limit of the settling row of the sign-off.
+which takes about 1 min. The mean over the 12 units is within 0.02 % of the unit charge worked in "Hand check of one unit" of the DAC1 capacitor array datasheet, and 12 · C_unit equals the code-12 charge less the code-0 charge. Note that the bench's own figure `unit_mean_fc` (2306.3 fC at ss_cold) is the mean of the raw unit charges and still holds the code-0 charge of −38 fC to −45 fC, so it reads 1.6 % to 2.4 % low as a capacitance and is not used here.
+
+| Corner | C_unit (pF) | 12 · C_unit (pF) | `unit_mean_fc` (fC) | Code-0 charge (fC) |
+|---|---|---|---|---|
+| tt | 2.0945 | 25.134 | 2054.5 | −40.05 |
+| ss_cold | 2.3443 | 28.132 | 2306.3 | −38.08 |
+| ss_hot | 2.3443 | 28.132 | 2304.1 | −40.21 |
+| ff_cold | 1.8586 | 22.303 | 1818.7 | −39.90 |
+| ff_hot | 1.8586 | 22.303 | 1814.0 | −44.67 |
+
+The capacitance of VTOP to the substrate is left out, because it sits behind the top-plate switches alone and adds only a fast second pole. R_ref is 100 Ω for both VREFP and VREFN. The schematic's time constants are within 0.3 % of those on the netlist with capacitance only and are not listed.
+
+| Corner | Resistances from | R, GF high (Ω) | τ1 (ns) | R, MDUMP alone (Ω) | τ2 (ns) | R, PH1 (Ω) | τ, PH1 (ns) | 9.2 τ, PH1 (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | hand | 153.51 | 3.858 | 556.7 | 13.99 | 125.79 | 3.162 | 29.1 |
+| ss_cold | hand | 169.83 | 4.778 | 686.2 | 19.30 | 131.10 | 3.688 | 33.9 |
+| ss_hot | hand | 171.73 | 4.831 | 927.2 | 26.09 | 145.58 | 4.095 | 37.7 |
+| tt | capacitance only | 157.85 | 3.967 | 591.5 | 14.87 | 127.66 | 3.209 | 29.5 |
+| ss_cold | capacitance only | 178.24 | 5.014 | 747.7 | 21.03 | 134.26 | 3.777 | 34.7 |
+| ss_hot | capacitance only | 177.76 | 5.001 | 997.7 | 28.07 | 149.60 | 4.209 | 38.7 |
+| ff_cold | capacitance only | 147.43 | 3.288 | 404.4 | 9.02 | 116.72 | 2.603 | 24.0 |
+| ff_hot | capacitance only | 154.59 | 3.448 | 556.4 | 12.41 | 130.00 | 2.900 | 26.7 |
+| tt | wire resistance | 209.70 | 5.271 | 710.1 | 17.85 | 158.84 | 3.992 | 36.7 |
+| ss_cold | wire resistance | 234.24 | 6.590 | 866.1 | 24.36 | 166.02 | 4.671 | 43.0 |
+| ss_hot | wire resistance | 231.88 | 6.523 | 1116.3 | 31.40 | 182.00 | 5.120 | 47.1 |
+| ff_cold | wire resistance | 197.83 | 4.412 | 523.0 | 11.67 | 146.38 | 3.265 | 30.0 |
+| ff_hot | wire resistance | 205.61 | 4.586 | 675.1 | 15.06 | 161.61 | 3.605 | 33.2 |
+
+In PH1 every estimate meets the 50 ns target. The worst is 47.1 ns at ss_hot with wire resistance, where the reference is 55 % of R, MRESET 26 % and MN/12 19 %. The `settle` bench does not time PH1, so these figures have not been checked against a simulation.
+
+With MBOOST on for the whole of PH2, the path would settle in 9.2 τ1 = 46.1 ns at ss_cold on the netlist with capacitance only. MDUMP alone needs 9.2 τ2 = 193 ns there and 258 ns at ss_hot. The PH2 settling time is therefore set by what is left when GF falls, as below.
 
 ## Against the settle bench
 
-The `settle` bench of the DAC1 datasheet steps all 12 units at once and reads the time until the charge into VX stays within 0.01 % of its value at the end of PH2. In the `signoff run signoff/dac1.toml` of the datasheet it reads 48.75 ns at ss_cold, on the netlist with capacitance only. On that netlist MP is 264.87 Ω and MDUMP 18.07 Ω at ss_cold, and the `units` bench reads 2345.1 fC per unit, so
+The `settle` bench of the DAC1 datasheet steps all 12 units at once and reads the time from the start of the PH2 edge (210 ns) until the charge into VX stays within 0.01 % of its value at the end of PH2. You run it with
 
-τ = (100 Ω + 264.87 Ω / 12 + 18.07 Ω) · 12 · 2.3451 pF = 3.944 ns, and 9.2 τ = 36.3 ns.
+    signoff sim signoff/dac1.toml settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out FOLDER
+    signoff sim signoff/dac1_rc.toml settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out FOLDER
 
-Adding the 2.55 ns from PH2's rise to MP's turn-on on that netlist gives 38.9 ns, which is 20 % short of the bench. The bench is longer because the start of the step is a slew. The 12 plates draw their first current through the shared 100 Ω, which pulls VREFP down until MP's source-to-gate voltage is close to its threshold of about 1.02 V, so the plates move at a rate set by MP's current near threshold until VREFP recovers. A copy of the ss_cold run with VREFP written out shows VREFP at 1.11 V 4 ns after the PH2 edge and still below 1.16 V 15 ns after it, while the plates climb from 0.3 V to 1.0 V. A factor of 2 or an edge taken on the wrong phase would show as a far larger difference. `tests/test_benches.py` makes the same comparison on an ideal path with linear switches, where the bench's figure must lie within 2 % of 9.2 τ after the switch turns on.
+which take about 30 s and 3.5 min. The band is 0.01 % of the PH2 charge, 2.2 fC to 2.8 fC over the corners. The waveform figures below come from copies of these run folders in which the deck also writes the charge error, GF, VREFP, BOT0 and GP of unit 0 with `wrdata`, run with the start-up file. On the netlist with capacitance only, GF crosses 0.9 V falling 32.8 ns (tt), 48.9 ns (ss_cold), 55.9 ns (ss_hot), 19.7 ns (ff_cold) and 27.5 ns (ff_hot) after the PH2 edge at 210.5 ns. With wire resistance it falls 0.3 ns to 0.4 ns later.
+
+A first-order estimate of the settling time is the GF fall plus the time MDUMP alone takes to bring what is left inside the band:
+
+t ≈ 0.5 ns + t_GF + τ2 · ln(left / band)
+
+The 0.5 ns is the bench's count from the start of the edge, and where less than one band is left the logarithm is taken as zero. If only the main step is left, the residual at the GF fall is 10⁴ · exp(−(t_GF − t_on)/τ1) bands, with t_on the turn-on of MP (GP through VDD/2, 1.1 ns to 2.5 ns after the edge). The table gives that estimate ("from τ alone") and one that reads what is actually left 1 ns after the GF fall from the waveform and counts τ2 from there ("from what is left"). A negative count means that the charge is still short of its final value.
+
+| Netlist | Corner | τ1 (ns) | τ2 (ns) | t_GF (ns) | Left by τ1 (bands) | From τ alone (ns) | Left after GF falls (bands) | From what is left (ns) | `settle_ns` |
+|---|---|---|---|---|---|---|---|---|---|
+| capacitance only | tt | 3.97 | 14.87 | 32.8 | 3.8 | 53.1 | −5.4 | 59.5 | 59.40 |
+| capacitance only | ss_cold | 5.01 | 21.03 | 48.9 | 0.9 | 49.4 | −2.8 | 71.7 | 71.85 |
+| capacitance only | ss_hot | 5.00 | 28.07 | 55.9 | 0.2 | 56.4 | +6.8 | 111.3 | 111.45 |
+| capacitance only | ff_cold | 3.29 | 9.02 | 19.7 | 36 | 52.4 | −177 | 67.8 | 67.80 |
+| capacitance only | ff_hot | 3.45 | 12.41 | 27.5 | 5.0 | 48.0 | +0.4 | 29.0 | 28.45 |
+| wire resistance | tt | 5.27 | 17.85 | 33.2 | 25 | 91.5 | −19.5 | 87.7 | 85.95 |
+| wire resistance | ss_cold | 6.59 | 24.36 | 49.3 | 8.3 | 101.3 | −11.9 | 111.0 | 109.25 |
+| wire resistance | ss_hot | 6.52 | 31.40 | 56.2 | 2.6 | 86.8 | +6.1 | 114.4 | 112.65 |
+| wire resistance | ff_cold | 4.41 | 11.67 | 20.0 | 140 | 78.4 | −270 | 86.8 | 84.20 |
+| wire resistance | ff_hot | 4.59 | 15.06 | 27.8 | 32 | 80.3 | −11.0 | 65.5 | 63.40 |
+
+With what is left read from the waveform, the estimate is within 0.5 ns of the bench at every corner on the netlist with capacitance only, and 1.7 ns to 2.6 ns (2 % to 3 %) long with wire resistance. This confirms τ2 as the time constant of the tail. From τ alone the estimate misses by −49 % (55 ns short at ss_hot) to +69 % (20 ns long at ff_hot) on the netlist with capacitance only, and by −23 % to +27 % with wire resistance. It misses for two reasons.
+
+- MBOOST leaves charge behind when it turns off. While GF is high the charge approaches a level above its final value, by about 20 bands (48 fC to 57 fC) at ss_hot and ff_hot, where the main step has settled by then. Most of that returns at once when GF falls, but a few bands of either sign remain and settle through MDUMP alone. At ss_hot 6.8 bands remain and cost 1.9 τ2, or 54 ns. At ff_hot the return nearly cancels the residual of the step, so the bench settles 1 ns after GF falls.
+- The first part of the step is a slew. The 12 plates draw their first current through the shared 100 Ω, which pulls VREFP down until MP's source-to-gate voltage is close to its threshold, and the plates then move at a rate set by MP's current near threshold. In the ss_cold copy VREFP reads 1.151 V 5 ns after the PH2 edge and 1.179 V 15 ns after it, while MP's threshold is 1.03 V at the settled bias. The charge reaches 1 % of the step 10.2 ns later than a pure exponential from MP's turn-on at ss_cold and 9.6 ns later at ff_cold. At ff_cold 177 bands are still left 1 ns after GF falls, where τ1 alone predicts 36, so MDUMP settles most of the step.
+
+`tests/test_benches.py` checks the bench itself on an ideal path with linear switches, where its figure must lie within 2 % of 9.2 τ after the switch turns on.
+
+The design target of 0.01 % in under 50 ns is met only at ff_hot (28.45 ns) on the netlist with capacitance only and at no corner with wire resistance. The worst cases are 111.45 ns and 112.65 ns, both at ss_hot. The settling row of the specification (200 ns) is met at every corner on both netlists, with 87 ns to spare at the worst.
+
+## Driver turn-on
+
+The `switch_check` bench gives the turn-on delays of the drivers at ss_cold.
+
+| Figure | Capacitance only | Wire resistance |
+|---|---|---|
+| `overlap_ns` | 0 | 0 |
+| `p2_delay_ns` (GP of a selected unit after PH2) | 2.3913 | 2.564 |
+| `hold_delay_ns` (GN of an unselected unit after PH2) | 2.3985 | 2.5604 |
+| `p1_delay_ns` (GN after PH1) | 1.4564 | 1.5682 |
+| `vtop_min_v` | 0.3395 | 0.3389 |
+
+These come from `signoff sim signoff/dac1.toml switch_check --corner ss_cold` and the same on `signoff/dac1_rc.toml`, which take about 9 s and 61 s. The turn-on of MP in the `settle` copies agrees with `p2_delay_ns` within 0.06 ns at ss_cold.
 
 ## Limits of the estimate
 
-The on-resistances are small-signal values at the settled bias. Early in the step MP sees up to 1 V across it and the plate voltages move, so the first part of the transient is not exponential, and the 9.2 τ figure applies to the tail. The estimate also leaves out the turn-on delay of the phase logic, the gate edges, the finite bandwidth of the integrator that holds VX, the capacitance of the extracted wiring and mismatch. The `settle` bench measures the whole step, as above.
+The on-resistances are small-signal values at the settled bias. Early in the step MP sees up to 1 V across it and VREFP sags, so the first part of the transient is not exponential, and the 9.2 τ figure applies to the tail. The charge that MBOOST leaves when it turns off is not estimated by hand, and it sets the PH2 settling time at tt and the ss corners. The estimate also leaves out the edge of GF, the finite bandwidth of the integrator that holds VX, and mismatch. The `settle` bench measures the whole step, as above.
