@@ -84,7 +84,7 @@ XSW9 BOT9 SEL9 P1DB P2D VREFP VREFN VDD VSS dac1_switch
 XSW10 BOT10 SEL10 P1DB P2D VREFP VREFN VDD VSS dac1_switch
 XSW11 BOT11 SEL11 P1DB P2D VREFP VREFN VDD VSS dac1_switch
 * Top-plate switches
-MRESET VCMI PH1 VTOP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
+MRESET VCMI PH1 VTOP VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
 MBOOST VX GF VTOP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 MDUMP VX PH2 VTOP VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1
 .ends dac1

@@ -15,7 +15,7 @@ BITS = 16
 # Switches as (width per finger um, length um, fingers)
 VREFP_SWITCH = (3.0, 0.15, 6)
 VREFN_SWITCH = (3.0, 0.15, 2)
-RESET_SWITCH = (5.0, 0.15, 16)
+RESET_SWITCH = (5.0, 0.15, 3)
 # VX is held by a wide switch for the first tens of ns of PH2 and by a narrow one to its end. Only the narrow
 # one opens while the plates hold the code, so little charge is left to split against the code-dependent load
 # of VTOP, which the shared reference resistance makes nonlinear in the code.
