@@ -48,16 +48,24 @@ let end_period = (time ge 1005n) and (time le 1007n)
 let ph2_charge_fc = mean(charge * end_ph2) / mean(end_ph2)
 let period_charge_fc = mean(charge * end_period) / mean(end_period)
 
-* Last time in PH2 outside 0.01 % of the charge at its end
-let band = 1e-4 * abs(ph2_charge_fc)
-let during = (time ge 210n) and (time le 808n)
-let outside = during * (abs(charge - ph2_charge_fc) gt band)
+* Last time in the period outside 0.01 % of the charge at its end
+let band = 1e-4 * abs(period_charge_fc)
+let during = (time ge 210n) and (time le 1007n)
+let outside = during * (abs(charge - period_charge_fc) gt band)
 let settle_ns = 1e9 * (vecmax(time * outside) - 210n)
+
+* The same within PH2 about the charge at its end, which leaves out the step
+* when the VX switch opens and what happens in PH1
+let ph2_band = 1e-4 * abs(ph2_charge_fc)
+let ph2_during = (time ge 210n) and (time le 808n)
+let ph2_outside = ph2_during * (abs(charge - ph2_charge_fc) gt ph2_band)
+let ph2_settle_ns = 1e9 * (vecmax(time * ph2_outside) - 210n)
+let step_fc = ph2_charge_fc - period_charge_fc
 
 * Lowest VTOP over the whole period
 let period = (time ge 210n) and (time le 1020n)
 let vtop_min_v = vecmin(v(xdut.vtop) * period + 10 * (1 - period))
 
-print ph2_charge_fc period_charge_fc settle_ns vtop_min_v
+print ph2_charge_fc period_charge_fc step_fc settle_ns ph2_settle_ns vtop_min_v
 .endc
 .end

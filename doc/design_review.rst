@@ -294,7 +294,61 @@ part, and its row stays in ``signoff/pending`` until it runs.
        time of ``signoff run signoff/dac1.toml``, in the DAC1 datasheet,
        Sign-off.
 
+   * - 22
+     - The ``settle`` bench took the 0.01 % band about the charge at the end
+       of PH2, while the settling row takes it about the charge at the end
+       of the period. The step when the VX switch opens (2.8 fC at the ff
+       corners, against a band of 2.23 fC) and the dip of VTOP while the
+       plates return in PH1 (3.8 fC in VX at ff_hot) then keep the charge
+       outside the band until PH2 ends, and the row reads 599 ns and 613 ns
+       at ff_cold and ff_hot. Under the old reading the first drawing's
+       steps of 66 fC to 118 fC failed at every corner.
+     - medium
+     - The bench now takes the band as the row words it and prints the
+       reading about the end of PH2 beside it as ``ph2_settle_ns``. No
+       drawing that meets the row as worded has been found yet (DAC1
+       datasheet, Settling).
+     - CI: the ``settling`` row, listed in ``signoff/pending`` with its
+       figures and the three drawings tried. ``tests/test_benches.py`` runs
+       the bench on a stand-in whose VX switch couples 0.99 fC and 1.35 fC
+       into VX as it opens, against a band of 1.2 fC.
+   * - 23
+     - With the first drawing's 16-finger VCMI switch, the charge that it
+       leaves on VTOP at the end of PH1 gave every period −38 fC to −45 fC
+       of code-0 charge, no longer cancelled by the narrow VX switch. Against
+       a unit charge measured alone, code 12 then reads 0.27 unit of level
+       error at ff_hot, above the 0.1 unit of the DWA level error row.
+     - high
+     - The VCMI switch has 3 fingers, which leaves −7.3 fC to −9.7 fC (0.058
+       unit at code 12 read the same way), and still holds VTOP above
+       0.018 V while the plates return.
+     - CI: ``offset_fc`` of the ``units`` bench at every corner, and the
+       ``vtop_min`` row. Not built yet: the ``dwa`` bench.
+   * - 24
+     - With the 16-finger VCMI switch, single-unit periods of the ``units``
+       deck scattered by up to 0.13 fC between solver tolerances, so
+       ``code_linearity`` read from −7.1 ppm to 8.6 ppm at tt and 4.89 ppm at
+       ss_cold against 0.83 ppm at reltol 1e-6.
+     - medium
+     - With the 3-finger VCMI switch the same settings spread by 0.4 ppm at
+       tt. The deck's settings stay as they are, because reltol 1e-6 takes
+       six times as long.
+     - By hand: the solver table of the DAC1 datasheet, Charge measurement,
+       at tt only.
+   * - 25
+     - The linearity needs conditions that the specification does not name:
+       at ss_hot ``code_linearity`` reads 28.8 ppm with 108 ns of PH2 and
+       34.5 ppm with 100 pF from each reference pin to ground.
+     - low
+     - The DAC1 port table asks for PH2 high for at least 150 ns and low for
+       at least 30 ns, and the datasheet limits the capacitance at the
+       reference pins to about 50 pF behind 100 Ω, for the reference of the
+       next release.
+     - By hand: runs on copies of the sign-off decks, in the DAC1 datasheet,
+       Limits of use. Not in CI.
+
 Cases 11 and 12 come from the second review, cases 13 to 19 from the
-review of the drawn array, and cases 20 and 21 from the review of the
-DAC1 benches. Cases 11, 12 and 16 could not be simulated yet, because the
+review of the drawn array, cases 20 and 21 from the review of the DAC1
+benches, and cases 22 to 25 from an independent review of the change that
+fixed case 20. Cases 11, 12 and 16 could not be simulated yet, because the
 parts they concern are not built.

@@ -190,3 +190,19 @@ def test_vtop_dip_when_the_plates_return(tmp_path):
     ohms = REFERENCE_OHMS + SWITCH_OHMS / 12 + top + SWITCH_OHMS
     expected = 0.4 - STEP * (top + SWITCH_OHMS) / ohms
     assert run.figures["vtop_min_v"] == pytest.approx(expected, rel=0.01)
+
+
+# A step when the VX switch opens counts against the charge at the end of the period
+@pytest.mark.parametrize("farads, late", [(0.75e-15, True), (0.55e-15, False)])
+def test_settle_counts_the_step_when_the_vx_switch_opens(tmp_path, farads, late):
+    # PH2 couples 1.8 V times farads into VX as it falls, 1.35 fC and 0.99 fC, against a band of 1e-4 of 12 pC,
+    # or 1.2 fC
+    standin = tmp_path / "injecting.spice"
+    standin.write_text(STANDIN.read_text().replace("Rdump VX dump {top}\n", f"Rdump VX dump {{top}}\nCinject PH2 dump {farads}\n", 1))
+    run = run_bench("settle.sp", tmp_path, standin=standin)
+    assert run.figures["step_fc"] == pytest.approx(1.8e15 * farads, rel=0.05)
+    assert run.figures["ph2_settle_ns"] < 100
+    if late:
+        assert run.figures["settle_ns"] > 590
+    else:
+        assert run.figures["settle_ns"] == pytest.approx(run.figures["ph2_settle_ns"], abs=5)

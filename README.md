@@ -19,7 +19,7 @@ The first release builds the feedback path of the 2+1 incremental ADC of "A 2+1 
 | `mbale.checks.switching` | overlap and turn-on delays of the DAC1 switch drivers, as the post script of the `switch_check` bench | built |
 | `mbale.checks.unit_model` | each DAC1 unit's charge against 2·Ca·(w + dw)(l + dw) plus its wiring, each code's deviation from the sum of its units, and the bow of those deviations in ppm of full scale (`code_linearity_ppm`), as the post script of the `units` bench | built |
 | `dac1_array` | 12 units of two 22.25 µm half-units each (1.771 pF at low capacitors) in a 6 × 4 core inside a dummy ring | DRC, LVS and extraction clean; see the datasheet "DAC1 capacitor array" |
-| `dac1` | the array, 12 switch cells in unit order, the phase generator, a wide and a narrow switch from VTOP to VX with the one-shot that times the wide one, the VCMI switch and a p-tap guard ring, in 0.0399 mm² | DRC, LVS and extraction clean; unit ratio and code linearity rows met at every corner and in 30 samples, settling and VTOP rows at every corner; the DWA and INL rows are open; see the datasheet "DAC1" |
+| `dac1` | the array, 12 switch cells in unit order, the phase generator, a wide and a narrow switch from VTOP to VX with the one-shot that times the wide one, the VCMI switch and a p-tap guard ring, in 0.0399 mm² | DRC, LVS and extraction clean; unit ratio and code linearity rows met at every corner and in 30 samples, and the VTOP row at every corner; the settling row is met about the end of PH2 but not at ff_cold and ff_hot as it is worded, and the DWA and INL rows are open; see the datasheet "DAC1" |
 
 DAC2, the threshold ladder, matched pairs, mirrors, resistor strings, the DWA pointer logic and its co-simulation bench, the behavioural loop and the layout matching check are not built yet. `signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
 
