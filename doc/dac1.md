@@ -17,46 +17,48 @@ You build it with `make gds`, which calls `mbale.blocks.dac1.dac1`. The cell is 
 | VREFP | met3 | upper rail below the array | reference, 1.3 V |
 | VREFN | met3 | lower rail below the array | reference, 0.3 V |
 | SEL0 to SEL11 | met3 | below the driver row, one per unit in unit order | unit selection, valid before PH2 rises |
-| PH1, PH2 | met3 | risers at the right edge | non-overlapping clocks, active high, 2.5 MHz or slower |
+| PH1, PH2 | met3 | risers at the right edge | non-overlapping clocks, active high, 2.5 MHz or slower, PH2 high for at least 150 ns and low for at least 30 ns (see Limits of use) |
 | VDD | met1 | upper rail of the driver row | 1.8 V supply of the drivers, the one-shot and the n-well |
 | VSS | met1 | lower rail of the driver row, joined to the guard ring | ground, substrate and dummy plates |
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dac1.toml` on the layout described here, which ended OPEN because the DWA and INL rows are not built yet. The rows are judged on the netlist that Magic extracts from `dac1` with capacitance only, and the settling row has its figure with wire resistance beside it (`signoff sim signoff/dac1_rc.toml settle`, not run in CI). The mismatch column is the worst of 30 fixed-seed samples at tt.
+Every figure below comes from one `signoff run signoff/dac1.toml` on the layout described here, except the settling lines, which come from `signoff sim signoff/dac1.toml settle` and `signoff sim signoff/dac1_rc.toml settle` (the latter not run in CI) with the bench as it now stands. The run ended OPEN: the settling row is not met at ff_cold and ff_hot (see Settling), and the DWA and INL rows are not built yet. The rows are judged on the netlist that Magic extracts from `dac1` with capacitance only. The mismatch column is the worst of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | 30 samples, worst |
 |---|---|---|---|---|---|---|---|
-| `unit_ratio_error` (%) | ≤ 0.2 | 0.0145 | 0.0130 | 0.0133 | 0.0163 | 0.0164 | |
-| `unit_ratio_error_mc` (%) | ≤ 0.2 | | | | | | 0.0679 (sample 9) |
-| `code_linearity` (ppm) | ≤ 15 | 0.98 | 1.46 | 4.89 | 2.63 | 2.21 | |
-| `code_linearity_mc` (ppm) | ≤ 15 | | | | | | 6.64 (sample 25) |
-| `settling` (ns), capacitance only, as judged | ≤ 200 | 59.40 | 111.45 | 71.85 | 67.80 | 28.45 | |
-| settling (ns) with wire resistance, not judged | | 85.95 | 112.65 | 109.25 | 84.20 | 63.40 | |
-| `vtop_min` (V) | ≥ −0.2 | 0.319 | 0.332 | 0.338 | 0.299 | 0.299 | |
+| `unit_ratio_error` (%) | ≤ 0.2 | 0.0143 | 0.0128 | 0.0128 | 0.0163 | 0.0161 | |
+| `unit_ratio_error_mc` (%) | ≤ 0.2 | | | | | | 0.0516 (sample 11) |
+| `code_linearity` (ppm) | ≤ 15 | 0.98 | 1.33 | 0.68 | 2.83 | 2.19 | |
+| `code_linearity_mc` (ppm) | ≤ 15 | | | | | | 1.76 (sample 20) |
+| `settling` (ns), capacitance only, as judged | ≤ 200 | 50.00 | 140.95 | 62.35 | 599.1 | 613.4 | |
+| the same with wire resistance, not judged | | 614.05 | 615.1 | 98.00 | 613.15 | 614.95 | |
+| `ph2_settle_ns`, band about the end of PH2, capacitance only (ns) | | 59.55 | 109.95 | 72.35 | 67.80 | 28.40 | |
+| the same with wire resistance (ns) | | 86.00 | 110.95 | 109.35 | 84.15 | 64.25 | |
+| `vtop_min` (V) | ≥ −0.2 | 0.120 | 0.086 | 0.181 | 0.172 | 0.018 | |
 | `unit_coupling` (fF) | ±1.0 | −0.297 | | | | | |
 
-The 30 samples spread from 0.0199 % to 0.0679 % in unit ratio and from 0.71 ppm to 6.64 ppm in code linearity. The coupling row is one figure for every corner, because extracted metal coupling does not move with the corner. `code_linearity` and `code_linearity_mc` are rows of the project's own. The DWA rows and the INL rows are listed in `signoff/pending`.
+The 30 samples spread from 0.0190 % to 0.0516 % in unit ratio and from 0.74 ppm to 1.76 ppm in code linearity. The settling row is listed in `signoff/pending`. The coupling row is one figure for every corner, because extracted metal coupling does not move with the corner. `code_linearity` and `code_linearity_mc` are rows of the project's own. The DWA rows and the INL rows are listed in `signoff/pending`.
 
 The `units` bench and its post script also print these figures, which no row judges.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| `unit_mean_fc`, mean unit charge (fC) | 2054.47 | 2304.13 | 2306.27 | 1818.74 | 1813.97 |
-| `plate_error_uv`, worst selected plate from VREFP at the end of PH2 (µV) | 0.008 | 0.882 | 0.111 | 0.007 | 0.019 |
-| `offset_fc`, charge of code 0 (fC) | −40.05 | −40.21 | −38.08 | −39.90 | −44.67 |
-| `model_error_pct`, worst unit against its model (%) | 0.0005 | 0.0006 | 0.0022 | 0.0011 | 0.0012 |
-| `code_deviation_fc`, widest code from the sum of its units (fC) | −0.122 | 0.091 | −0.075 | −0.259 | −0.273 |
-| `ph2_code_deviation_fc`, the same at the end of PH2 (fC) | −0.007 | 0.075 | 0.084 | −0.006 | −0.024 |
-| `code_endpoint_ppm`, code charges against their own end-point line (ppm) | 21.5 | 19.9 | 19.6 | 22.7 | 23.1 |
+| `unit_mean_fc`, mean unit charge, code-0 charge included (fC) | 2086.32 | 2336.64 | 2337.08 | 1850.34 | 1848.94 |
+| `plate_error_uv`, worst selected plate from VREFP at the end of PH2 (µV) | 0.007 | 0.912 | 0.109 | 0.007 | 0.019 |
+| `offset_fc`, charge of code 0 (fC) | −8.20 | −7.69 | −7.27 | −8.30 | −9.70 |
+| `model_error_pct`, worst unit against its model (%) | 0.0005 | −0.0008 | −0.0001 | 0.0011 | 0.0011 |
+| `code_deviation_fc`, widest code from the sum of its units (fC) | −0.125 | 0.161 | −0.033 | −0.259 | −0.246 |
+| `ph2_code_deviation_fc`, the same at the end of PH2 (fC) | −0.018 | 0.159 | −0.012 | −0.030 | 0.013 |
+| `code_endpoint_ppm`, code charges against their own end-point line (ppm) | 22.1 | 20.1 | 19.6 | 22.6 | 23.1 |
 
-Over the 30 samples `code_deviation_fc` spreads from −2.01 fC to 1.18 fC and `code_endpoint_ppm` from 17.3 ppm to 70.3 ppm.
+Over the 30 samples `code_deviation_fc` spreads from −0.170 fC to 0.212 fC and `code_endpoint_ppm` from 15.4 ppm to 79.8 ppm.
 
 ## Code linearity
 
 The charge of a code must be the sum of the charges of its units, whatever the code, because no selection shapes a charge that depends on the code alone. Both the code charges and the unit charges are judged with VREFP and VREFN each driven through 100 Ω from ideal sources, the references of the settling row.
 
-`code_linearity` is the figure of that. With Q(n) the charge of code n, Q_k the charge of unit k alone and D(n) = Q(n) − Q(0) − Σ_{k<n} (Q_k − Q(0)) the deviation of code n from the sum of its units, the figure is the greatest |D(n) − n·D(12)/12| over codes 0 to 12, in ppm of Q(12) − Q(0). The line through D(0) and D(12) is taken out because a deviation that grows in proportion to the code is a gain error of every unit alike. 15 ppm of full scale is about half an LSB at 16 bits in the loop. The post script also prints `code_endpoint_ppm`, the greatest |Q(n) − Q(0) − n·(Q(12) − Q(0))/12| in ppm of Q(12) − Q(0), which no row judges. It holds the mismatch of the units in the bench's fixed order as well, which a selection does shape. The kit's MIM mismatch of 0.015 % per unit alone gives it a standard deviation of about 22 ppm at code 6 (0.015 % · √3 / 12), and the 30 samples read 17.3 ppm to 70.3 ppm, so it could not be held at 15 ppm by any drawing of the array.
+`code_linearity` is the figure of that. With Q(n) the charge of code n, Q_k the charge of unit k alone and D(n) = Q(n) − Q(0) − Σ_{k<n} (Q_k − Q(0)) the deviation of code n from the sum of its units, the figure is the greatest |D(n) − n·D(12)/12| over codes 0 to 12, in ppm of Q(12) − Q(0). The line through D(0) and D(12) is taken out because a deviation that grows in proportion to the code is a gain error of every unit alike. 15 ppm of full scale is about half an LSB at 16 bits in the loop. The post script also prints `code_endpoint_ppm`, the greatest |Q(n) − Q(0) − n·(Q(12) − Q(0))/12| in ppm of Q(12) − Q(0), which no row judges. It holds the mismatch of the units in the bench's fixed order as well, which a selection does shape. The kit's MIM mismatch of 0.015 % per unit alone gives it a standard deviation of about 22 ppm at code 6 (0.015 % · √3 / 12), and the 30 samples read 15.4 ppm to 79.8 ppm, so it could not be held at 15 ppm by any drawing of the array.
 
 `tests/test_unit_model.py` checks both figures against hand values. From the code table of the first drawing at tt (below), code 6 is 12569.54 fC − 12573.76 fC = −4.22 fC short of its units and code 12 is −13.10 fC short, so code 6 lies −4.22 + 6/12 · 13.10 = 2.33 fC off the line, or 92.70 ppm of the 25135.03 fC full scale. The post script reads 92.70 ppm from the same table. The end-point figure is 84.78 ppm at code 5, both by hand and from the post script.
 
@@ -110,52 +112,71 @@ The mechanism follows from these rows. When the VX switch opens at the end of PH
 
 ### Remedies tried on the extracted cell
 
-Each remedy below was drawn, passed drc and lvs, and was run with `signoff sim signoff/dac1.toml units` and `signoff sim signoff/dac1.toml settle` (and `signoff/dac1_rc.toml settle`) at the corners named. The `units` deck of these runs already had the stepped falls and maximum step of Charge measurement.
+Each remedy below was drawn, passed drc and lvs, and was run with `signoff sim signoff/dac1.toml units` and `signoff sim signoff/dac1.toml settle` (and `signoff/dac1_rc.toml settle`) at the corners named. The settle bench then still took its band about the end of PH2, the figure it now prints as `ph2_settle_ns`. The `units` deck of these runs already had the stepped falls and maximum step of Charge measurement.
 
-| Remedy | `code_linearity` (ppm) | Settling, capacitance only | Settling with wire resistance | Outcome |
+| Remedy | `code_linearity` (ppm) | Settling about the end of PH2, capacitance only | The same with wire resistance | Outcome |
 |---|---|---|---|---|
 | VX switch of one 5 µm finger with PH2 on its gate | 1.6 to 8.3 at the corners, 3.0 to 7.6 in 30 samples | 59.8 ns to 159.7 ns (ss_hot) | 212.4 ns at ss_hot | linear, but 12 ns over the 200 ns limit at ss_hot with wire resistance |
 | VX switch of two 5 µm fingers | 3.4 (ss_hot), 9.7 (tt), 20.2 (ff_cold) | 96.7 ns at ss_hot | 118.8 ns at ss_hot | fails the 15 ppm row at ff_cold |
 | VX switch of two 2.5 µm or four 1.25 µm fingers | 18.6 and 44.0 at ss_hot | 172.0 ns and 186.1 ns at ss_hot | 190.1 ns and 207.2 ns at ss_hot | fails both |
-| a 40 µm switch for the first 20 ns to 56 ns of PH2 beside a 2.5 µm switch for all of PH2 (drawn) | 0.98 to 4.89 at the corners, 0.71 to 6.64 in 30 samples | 28.5 ns to 111.5 ns | 63.4 ns to 112.7 ns | meets every row |
+| a 40 µm switch for the first 20 ns to 56 ns of PH2 beside a 2.5 µm switch for all of PH2, with the VCMI switch of 16 fingers | 0.98 to 4.89 at the corners, 0.71 to 6.64 in 30 samples | 28.5 ns to 111.5 ns | 63.4 ns to 112.7 ns | meets every row, but with −38 fC to −45 fC of code-0 charge (see The fix) |
+| the same with the VCMI switch of 3 fingers (drawn) | 0.68 to 2.83 at the corners, 0.74 to 1.76 in 30 samples | 28.4 ns to 110.0 ns | 64.3 ns to 111.0 ns | meets every row |
 
 A capacitor on VTOP was not drawn. The 10 pF that the trace needed for 19 ppm would take 1200 µm² as a MOS capacitor, against 54 µm² left in the area budget, and would add 1.4 kT/Cs of noise to the 5 kT/Cs of the sizing budget.
 
 ### The fix
 
-VX is held by two switches in parallel. MBOOST, 8 fingers of 5 µm, carries the large current while the plates move. A one-shot turns it on with PH2 and off when its delay node has charged, 20 ns to 56 ns later (on the extracted cell GF crossed 0.9 V falling 32.8 ns after the PH2 edge at tt, 55.9 ns at ss_hot, 48.9 ns at ss_cold, 19.7 ns at ff_cold and 27.5 ns at ff_hot, read on copies of the settle runs). The charge it leaves as it opens while the plates hold the code goes to VX and VTOP like any other, but MDUMP is still on, so the part on VTOP returns to VX over the next 130 ns or more and none of it depends on the code at the end of PH2. MDUMP, one finger of 2.5 µm with PH2 on its gate, stays on for all of PH2 and is the only switch that opens while the plates hold the code. Its charge is 1/32 of the first drawing's 80 µm switch. With 1 mΩ references the drawn cell reads 1.82 ppm at tt (`signoff sim signoff/dac1.toml units --corner tt --samples 0 --at rref=1m`) against 0.98 ppm with 100 Ω, so what is left no longer comes from the references.
+VX is held by two switches in parallel. MBOOST, 8 fingers of 5 µm, carries the large current while the plates move. A one-shot turns it on with PH2 and off when its delay node has charged, 20 ns to 56 ns later (on the extracted cell GF crossed 0.9 V falling 32.8 ns after the PH2 edge at tt, 55.9 ns at ss_hot, 48.9 ns at ss_cold, 19.7 ns at ff_cold and 27.5 ns at ff_hot, read on copies of the settle runs). The charge it leaves as it opens while the plates hold the code goes to VX and VTOP like any other, but MDUMP is still on, so the part on VTOP returns to VX over the next 130 ns or more and none of it depends on the code at the end of PH2. MDUMP, one finger of 2.5 µm with PH2 on its gate, stays on for all of PH2 and is the only switch that opens while the plates hold the code. Its charge is 1/32 of the first drawing's 80 µm switch.
+
+The VCMI switch MRESET opens at the end of PH1, when every plate is at VREFN, so its charge does not depend on the code. The part of it that stays on VTOP reaches VX in the next PH2, and with the first drawing's 16 fingers it gave a code-0 charge of −38 fC to −45 fC a period. The first drawing's 80 µm VX switch had left about as much of the opposite sign, and the two nearly cancelled (+0.10 fC to +0.16 fC). That charge is an offset in the loop. But against a unit charge measured alone, which holds it too, it reads as a level error of 11 · 44.67 / 1813.97 = 0.27 unit at code 12 at ff_hot, above the 0.1 unit of the DWA level error row. MRESET is therefore drawn with 3 fingers of 5 µm, which leaves −7.3 fC to −9.7 fC (0.058 unit at code 12 at ff_hot read the same way). It still holds VTOP above 0.018 V while the 12 plates return at ff_hot, against the −0.2 V of the `vtop_min` row.
+
+With 1 mΩ references the drawn cell reads 4.81 ppm at tt (`signoff sim signoff/dac1.toml units --corner tt --samples 0 --at rref=1m`), against 0.98 ppm with the specified 100 Ω. All of the excess sits at code 12, whose charge up to the end of PH2 is within 0.10 ppm of its units' sum, so it arises after PH2, while the 12 plates return faster than they do through 100 Ω. It was not traced further, and it is within the row's limit.
 
 The code charges at tt are these, from the sign-off run.
 
 | Code | Charge (fC) | Deviation from its units (fC) | `code_linearity` (ppm) | `code_endpoint_ppm` (ppm) |
 |---|---|---|---|---|
-| 0 | −40.050 | 0.0000 | 0.00 | 0.00 |
-| 1 | 2054.175 | −0.0010 | 0.37 | −11.44 |
-| 2 | 4148.717 | −0.0057 | 0.59 | −10.27 |
-| 3 | 6243.288 | −0.0115 | 0.76 | −7.94 |
-| 4 | 8337.858 | −0.0192 | 0.86 | −5.66 |
-| 5 | 10432.396 | −0.0277 | 0.93 | −4.65 |
-| 6 | 12526.613 | −0.0369 | 0.97 | −16.43 |
-| 7 | 14620.998 | −0.0468 | 0.98 | −21.48 |
-| 8 | 16715.653 | −0.0571 | 0.97 | −15.84 |
-| 9 | 18810.368 | −0.0683 | 0.93 | −7.76 |
-| 10 | 20905.083 | −0.0811 | 0.83 | 0.26 |
-| 11 | 22999.731 | −0.0970 | 0.61 | 5.67 |
-| 12 | 25094.101 | −0.1224 | 0.00 | 0.00 |
+| 0 | −8.202 | 0.0000 | 0.00 | 0.00 |
+| 1 | 2086.023 | −0.0010 | 0.37 | −11.44 |
+| 2 | 4180.566 | −0.0057 | 0.60 | −10.26 |
+| 3 | 6275.137 | −0.0122 | 0.75 | −7.92 |
+| 4 | 8369.707 | −0.0200 | 0.86 | −5.64 |
+| 5 | 10464.245 | −0.0286 | 0.93 | −4.62 |
+| 6 | 12558.461 | −0.0380 | 0.97 | −16.41 |
+| 7 | 14652.832 | −0.0630 | 0.39 | −22.05 |
+| 8 | 16747.501 | −0.0584 | 0.98 | −15.81 |
+| 9 | 18842.217 | −0.0697 | 0.95 | −7.73 |
+| 10 | 20936.931 | −0.0827 | 0.84 | 0.29 |
+| 11 | 23031.579 | −0.0988 | 0.62 | 5.69 |
+| 12 | 25125.949 | −0.1247 | 0.00 | 0.00 |
 
 The end-point column follows the systematic differences of the 12 units, which span 2094.23 fC to 2094.73 fC at tt, and not the code.
+
+### Limits of use
+
+The linearity rests on conditions that the specification does not name. These were found by an independent review of the change, on copies of the sign-off decks at the corners named, and were not run in CI.
+
+| Condition | What was seen |
+|---|---|
+| PH2 high for at least 150 ns | with PH2 shortened at 2.5 MHz, `code_linearity` at ss_hot read 1.46, 4.54, 9.92 and 28.8 ppm for 188, 148, 128 and 108 ns of PH2, and 26.3 ppm at ss_cold for 108 ns |
+| PH2 low for at least 30 ns | the one-shot's pulse was unchanged down to 30 ns of PH2 low, narrowed at ss_hot below that, and did not fire at 10 ns |
+| no more than about 50 pF from each reference pin to ground behind its 100 Ω | at ss_hot `code_linearity` read 2.3, 6.3, 34.5 and 167 ppm with 20, 50, 100 and 200 pF, and settling about the end of PH2 117.7, 182.0 and 238.2 ns with 50, 100 and 200 pF |
+
+These runs were made on the drawing with the 16-finger VCMI switch, which changes neither the PH2 path nor the one-shot.
 
 ## Unit and code charges
 
 The `units` bench runs one transient of the extracted `dac1` at 2.5 MHz. It selects one unit in each of 12 periods, then codes 0 to 12 in 13 more, with units 0 to n − 1 making code n. A period is PH2 followed by PH1, and SEL changes in the middle of the PH1 before its PH2. VX is held at VCMI by an ideal source, and an F element copies that source's current into a linear 10 pF meter capacitor. The charge of a period is the rise of the meter's voltage from the end of one PH1 to the end of the next, each read as the mean over 2 ns with vector masks. Charge that leaves VX while the plates of a code return is therefore counted against that code. The bench writes the 12 unit charges and the 13 code charges to `units.txt` and `codes.txt` in its run folder, for the behavioural loop, and the same charges up to the end of PH2 to `ph2_units.txt` and `ph2_codes.txt`. The deck's reference resistance is the parameter `rref`, 100 Ω unless `--at rref=...` gives another.
 
-`ratio_error_pct` is the worst |Q_k / mean(Q) − 1| of the 12 unit charges as read, each including the charge that the top-plate switches leave in every period (the code-0 charge, about −40 fC). The post script `mbale.checks.unit_model` takes the code-0 charge out of each unit, compares it with 2·Ca·(w + dw)(l + dw) of its two MIMs at the run's capacitor corner plus its extracted capacitance to VTOP and to VX, and prints the worst distance. At tt the model of unit 0 is 2094.216 fF and the bench reads 2094.226 fC, 4.8 ppm more, and every unit lies 4.3 ppm to 4.8 ppm above its model. The first drawing's units lay 0.055 % above theirs, a charge that its 80 µm VX switch added in every period.
+`ratio_error_pct` is the worst |Q_k / mean(Q) − 1| of the 12 unit charges as read, each including the charge that the top-plate switches leave in every period (the code-0 charge, about −8 fC). The post script `mbale.checks.unit_model` takes the code-0 charge out of each unit, compares it with 2·Ca·(w + dw)(l + dw) of its two MIMs at the run's capacitor corner plus its extracted capacitance to VTOP and to VX, and prints the worst distance. At tt the model of unit 0 is 2094.216 fF and the bench reads 2094.226 fC, 4.8 ppm more, and every unit lies 4.5 ppm to 4.8 ppm above its model. The first drawing's units lay 0.055 % above theirs, a charge that its 80 µm VX switch added in every period.
 
 ## Settling
 
-The `settle` bench selects all 12 units, steps them from VREFN to VREFP in one PH2 after a reset PH1, and returns them in the following PH1. Its PH2 lasts 600 ns, three times the PH2 of a 2.5 MHz clock, so that a step slower than the 200 ns of the settling row reads as such. VREFP and VREFN are each driven through 100 Ω from ideal sources, and VX is held at VCMI by the same ideal source and meter as in the `units` bench, read from the end of the reset PH1. `settle_ns` is the time from the start of the PH2 edge until the charge stays within 0.01 % of its value at the end of PH2. The band is taken about the end of PH2 and not about the end of the period, because the charge into VX drops when PH2 falls and MDUMP opens (by 1.7 fC to 2.8 fC over the corners, against 66 fC to 118 fC with the first drawing's switch). That step is the same in every period, and the `units` bench counts it. `vtop_min_v` is the lowest VTOP over the whole period, PH1 included, where the 12 plates return while MRESET holds VTOP.
+The `settle` bench selects all 12 units, steps them from VREFN to VREFP in one PH2 after a reset PH1, and returns them in the following PH1. Its PH2 lasts 600 ns, three times the PH2 of a 2.5 MHz clock, so that a step slower than the 200 ns of the settling row reads as such. VREFP and VREFN are each driven through 100 Ω from ideal sources, and VX is held at VCMI by the same ideal source and meter as in the `units` bench, read from the end of the reset PH1. `settle_ns` is the time from the start of the PH2 edge until the charge stays within 0.01 % of its value at the end of the period, over PH2 and the PH1 after it, as the row words it. `ph2_settle_ns` is the same within PH2 about the charge at the end of PH2, which leaves out the step `step_fc` when MDUMP opens and whatever moves VX in PH1. Until this drawing the bench printed only that second figure as `settle_ns`, and the row was judged on it. `vtop_min_v` is the lowest VTOP over the whole period, PH1 included, where the 12 plates return while MRESET holds VTOP.
 
-The step settles in two parts. While GF is high, the plates charge through MBOOST and MDUMP in parallel, and after GF falls, MDUMP alone settles what is left. While MBOOST is on, the charge into VX stands 48 fC to 57 fC above its final value, about the charge of MBOOST's channel, and most of that returns when MBOOST opens. The settling time is therefore about the GF fall time plus a few time constants of the narrow path, and the slowest corner is ss_hot, where both the one-shot and MDUMP are slowest. The guide "DAC1 charge path time constant" gives the on-resistances of both paths by hand and from the `switch_resistance` bench, and their time constants against these figures: 5.0 ns and 28.1 ns at ss_hot on the netlist with capacitance only. Sign-off judges the row on the netlist with capacitance only. With wire resistance the step is longer at every corner, by 1.2 ns at ss_hot and by up to 37 ns at ss_cold, and the worst, 112.65 ns at ss_hot, is 44 % inside the limit.
+The transfer settles in two parts. While GF is high, the plates charge through MBOOST and MDUMP in parallel, and after GF falls, MDUMP alone settles what is left. While MBOOST is on, the charge into VX stands 48 fC to 57 fC above its final value, about the charge of MBOOST's channel, and most of that returns when MBOOST opens. `ph2_settle_ns` is therefore about the GF fall time plus a few time constants of the narrow path, and the slowest corner is ss_hot, where both the one-shot and MDUMP are slowest. The guide "DAC1 charge path time constant" gives the on-resistances of both paths by hand and from the `switch_resistance` bench, and their time constants against `ph2_settle_ns`. With wire resistance `ph2_settle_ns` is longer at every corner, by 1.0 ns at ss_hot and by up to 37 ns at ss_cold, and reaches 110.95 ns at ss_hot.
+
+As the row words it, the settling row is not met. At ff_cold and ff_hot the step when MDUMP opens, 2.81 fC and 2.84 fC, is larger than the band of 2.23 fC, so the charge never stays inside it before PH2 ends, and `settle_ns` reads 599.1 ns and 613.4 ns. At ff_hot VTOP also dips to 0.02 V while the plates return in PH1, which moves the charge in VX by 3.8 fC for a few ns through the capacitance of the VX switches, and this sets the 613.4 ns. With wire resistance the same happens in PH1 at tt, ss_hot, ff_cold and ff_hot. A drawing that meets the row as worded needs a step at the end of PH2 well under the band and a VCMI switch that holds VTOP up while the plates return, without the code-0 charge of a wide one (see The fix). A 1.5 µm MDUMP gives a step of 1.7 fC, but it reads 613.3 ns at ff_hot and 172.3 ns at ss_hot and raises the code linearity to 7.4 ppm at the slow corners, so it was not kept. The row stays listed in `signoff/pending` with these figures.
 
 ## Charge measurement
 
@@ -167,14 +188,14 @@ The code linearity of the drawn cell at tt under other solver settings, on copie
 
 | Settings | `code_linearity` (ppm) | `ratio_error_pct` | Time |
 |---|---|---|---|
-| the deck's (gear, reltol 1e-3, steps up to 2 ns) | 0.98 | 0.01446 | 44 s |
-| steps up to 1 ns | 0.99 | 0.01449 | 56 s |
-| reltol 1e-6, steps up to 1 ns, tstep 0.5 ns | 1.02 | 0.01448 | 174 s |
-| reltol 1e-5 | 3.23 | 0.01494 | 97 s |
-| reltol 1e-4 | 8.61 | 0.01628 | 67 s |
-| reltol 1e-4, steps up to 1 ns | −7.13 | 0.01743 | 59 s |
+| the deck's (gear, reltol 1e-3, steps up to 2 ns) | 0.98 | 0.01425 | 37 s |
+| steps up to 1 ns | 0.99 | 0.01426 | 53 s |
+| reltol 1e-6, steps up to 1 ns, tstep 0.5 ns | 1.02 | 0.01425 | 221 s |
+| reltol 1e-5 | 1.36 | 0.01419 | 106 s |
+| reltol 1e-4 | 1.29 | 0.01428 | 70 s |
+| reltol 1e-4, steps up to 1 ns | 1.39 | 0.01442 | 75 s |
 
-The deck's figure agrees with the tightest run within 0.04 ppm, and every charge of the two differs by the same 0.075 fC. Under the intermediate tolerances, single-unit periods read up to 0.13 fC (reltol 1e-4) and 0.04 fC (reltol 1e-5) off from the tightest run, in no order, while the code periods stay within 0.045 fC. The sum of the units then carries that scatter into the figure. Why those tolerances scatter the single-unit periods was not traced, and the other corners and the samples were not run under them. The times are wall times with two to five runs at once on eight cores.
+The times are wall times with seven runs at once on eight cores. The spread is 0.4 ppm. It was far larger with the 16-finger VCMI switch: under the same settings that drawing read 0.98, 0.99, 1.02, 3.23, 8.61 and −7.13 ppm, because single-unit periods scattered by up to 0.13 fC at reltol 1e-4 while the code periods did not, and an independent run at ss_cold read 4.89 ppm with the deck's settings and 0.83 ppm at reltol 1e-6. The cause of that scatter was not traced beyond its tie to the larger switch. The other corners and the samples of the drawn cell were run with the deck's settings only.
 
 ## Switch cell
 
@@ -184,7 +205,7 @@ Each unit's slot is 15.5 µm wide. Its driver gates sit in the shared driver row
 |---|---|---|---|
 | MP, VREFP switch | pfet_01v8, 6 fingers of 3 µm, L = 0.15 µm | delayed PH2 AND SEL[k] | GP = NAND(P2D, SEL[k]) |
 | MN, VREFN switch | nfet_01v8, 2 fingers of 3 µm, L = 0.15 µm | delayed PH1 OR (delayed PH2 AND NOT SEL[k]) | GN = NAND(HOLDB, P1DB), HOLDB = NAND(P2D, NOT SEL[k]) |
-| MRESET, VCMI switch | nfet_01v8, 16 fingers of 5 µm, L = 0.15 µm | PH1 | PH1 |
+| MRESET, VCMI switch | nfet_01v8, 3 fingers of 5 µm, L = 0.15 µm | PH1 | PH1 |
 | MBOOST, wide VX switch | nfet_01v8, 8 fingers of 5 µm, L = 0.15 µm | the first 20 ns to 56 ns of PH2 | GF from the one-shot |
 | MDUMP, narrow VX switch | nfet_01v8, 1 finger of 2.5 µm, L = 0.15 µm | PH2 | PH2 |
 
@@ -203,10 +224,10 @@ which calls `signoff sim signoff/dac1_rc.toml switch_check --corner ss_cold` and
 | Figure | ss_cold, with wire resistance | ss_cold, capacitance only | Meaning |
 |---|---|---|---|
 | `overlap_ns` | 0 | 0 | longest time that MP and MN of one unit are both on (GP below VDD − 0.4 V and GN above 0.4 V) |
-| `p2_delay_ns` | 2.56 ns | 2.39 ns | least delay from PH2's rise to GP's fall in a selected unit |
+| `p2_delay_ns` | 2.57 ns | 2.39 ns | least delay from PH2's rise to GP's fall in a selected unit |
 | `hold_delay_ns` | 2.57 ns | 2.40 ns | least delay from PH2's rise to GN's rise in an unselected unit |
 | `p1_delay_ns` | 1.56 ns | 1.46 ns | least delay from PH1's rise to GN's rise in a unit that was selected |
-| `vtop_min_v` | 0.339 V | 0.340 V | lowest VTOP after the first PH1 |
+| `vtop_min_v` | 0.269 V | 0.260 V | lowest VTOP after the first PH1 |
 
 The bottom-plate switches turn on 2.4 ns after PH2 rises, so MBOOST, which GF turns on within a gate delay or two of PH2, holds VTOP before any plate moves. The first stage of the delay was compared with a hand estimate on the schematic of an earlier drawing, whose phase generator is the same: the slow inverter's output falls 0.45 ns after PH1's rise, where its 23 µA of pull-down current at ss and −40 °C into about 3 fF gives 0.39 ns, or 0.45 ns with the Miller charge.
 
@@ -233,7 +254,7 @@ These runs were made on the layout described here.
 | `signoff run signoff/primitives.toml`, within that run | OPEN: drc, lvs and pex pass for all 16 test cells; no row judges them yet | 7 s |
 | `signoff run signoff/dac1.toml` on eight cores | the figures of this datasheet, the same as in the two-core run | 7 min 39 s, with other runs beside it |
 | `signoff sim signoff/dac1_rc.toml settle` | the settling figures with wire resistance | about 1.5 min for two corners |
-| `signoff sim signoff/dac1.toml units --corner tt --samples 0 --at rref=1m` | 1.82 ppm of code linearity with 1 mΩ references | 39 s |
+| `signoff sim signoff/dac1.toml units --corner tt --samples 0 --at rref=1m` | 4.81 ppm of code linearity with 1 mΩ references | 39 s |
 | `make switch-check` | the first column of the switch-level check and its picture | 1 min 4 s |
 | `signoff sim signoff/dac1.toml switch_check --corner ss_cold` | the second column | 7 s |
 
@@ -248,8 +269,8 @@ The planted faults of the unit capacitors are these.
 | Fault | Draws | Caught by | Figure in the faulty copy |
 |---|---|---|---|
 | `cap_2pct_large_lvs` | both halves of unit 3 2 % long in one side (`cap_2pct_large.patch`) | `lvs` | `XARRAY/XC3a` area 1009.9 µm² against 990.12 µm² |
-| `cap_2pct_large_ratio` | the same patch | `spec:unit_ratio_error` | 1.843 % to 1.873 % over the five corners |
-| `half_unit_1pct_large` | one half of unit 3 1 % larger in area (`half_unit_1pct_large.patch`), within the 1 % tolerance of LVS | `spec:unit_ratio_error` | 0.459 % to 0.467 % |
+| `cap_2pct_large_ratio` | the same patch | `spec:unit_ratio_error` | 1.819 % to 1.838 % over the five corners |
+| `half_unit_1pct_large` | one half of unit 3 1 % larger in area (`half_unit_1pct_large.patch`), within the 1 % tolerance of LVS | `spec:unit_ratio_error` | 0.453 % to 0.458 % |
 | `no_dummy_ring` | `dac1_array` without its ring of dummy half-units (`no_dummy_ring.patch`) | `tests/test_layout.py` | the layout tests fail |
 
 The dummy ring is checked on the records that the drawing code returns. The check of the plan that reads the ring from the GDS, `mbale.checks.matching` behind `make check-layout`, is not built yet, and two layout edits that escaped every check stay listed in `signoff/pending` as `mutation:dummy_capm_removed` and `mutation:guard_ring_gap` until it is.
