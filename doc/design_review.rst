@@ -286,10 +286,11 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - medium
      - The ``dac1`` sign-off is held to 40 processor-minutes by the deck,
        the extraction view or the number of periods, never by a row's
-       corners or samples. The redrawn cell extracts 320 transistors against
+       corners or samples. The redrawn cell extracts 307 transistors against
        386 (MP of 6 fingers, a one-finger VX switch beside an 8-finger one in
-       place of 16 fingers), the deck draws each fall in 5 steps instead of
-       10, and CI's time is measured on two cores.
+       place of 16 fingers, a VCMI switch of 3 fingers), the deck draws each
+       fall in 5 steps instead of 10, and CI's time is measured on two
+       cores.
      - The ``.ci/run`` time under ``taskset -c 0,1`` and the processor
        time of ``signoff run signoff/dac1.toml``, in the DAC1 datasheet,
        Sign-off.

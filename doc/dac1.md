@@ -23,7 +23,7 @@ You build it with `make gds`, which calls `mbale.blocks.dac1.dac1`. The cell is 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dac1.toml` on the layout described here, except the settling lines, which come from `signoff sim signoff/dac1.toml settle` and `signoff sim signoff/dac1_rc.toml settle` (the latter not run in CI) with the bench as it now stands. The run ended OPEN: the settling row is not met at ff_cold and ff_hot (see Settling), and the DWA and INL rows are not built yet. The rows are judged on the netlist that Magic extracts from `dac1` with capacitance only. The mismatch column is the worst of 30 fixed-seed samples at tt.
+Every figure below comes from `signoff run signoff/dac1.toml` on the layout described here, in the two-core CI run of Sign-off, except the lines with wire resistance, which come from `signoff sim signoff/dac1_rc.toml settle` (not run in CI). The run ended OPEN: the settling row is not met at ff_cold and ff_hot (see Settling), and the DWA and INL rows are not built yet. The rows are judged on the netlist that Magic extracts from `dac1` with capacitance only. The mismatch column is the worst of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | 30 samples, worst |
 |---|---|---|---|---|---|---|---|
@@ -116,11 +116,11 @@ Each remedy below was drawn, passed drc and lvs, and was run with `signoff sim s
 
 | Remedy | `code_linearity` (ppm) | Settling about the end of PH2, capacitance only | The same with wire resistance | Outcome |
 |---|---|---|---|---|
-| VX switch of one 5 µm finger with PH2 on its gate | 1.6 to 8.3 at the corners, 3.0 to 7.6 in 30 samples | 59.8 ns to 159.7 ns (ss_hot) | 212.4 ns at ss_hot | linear, but 12 ns over the 200 ns limit at ss_hot with wire resistance |
+| VX switch of one 5 µm finger with PH2 on its gate | 1.6 to 8.3 at the corners, 3.0 to 7.6 in 30 samples | 59.8 ns to 159.7 ns (ss_hot) | 212.4 ns at ss_hot | linear, but 12 ns over the 200 ns limit at ss_hot with wire resistance, even about the end of PH2 |
 | VX switch of two 5 µm fingers | 3.4 (ss_hot), 9.7 (tt), 20.2 (ff_cold) | 96.7 ns at ss_hot | 118.8 ns at ss_hot | fails the 15 ppm row at ff_cold |
 | VX switch of two 2.5 µm or four 1.25 µm fingers | 18.6 and 44.0 at ss_hot | 172.0 ns and 186.1 ns at ss_hot | 190.1 ns and 207.2 ns at ss_hot | fails both |
-| a 40 µm switch for the first 20 ns to 56 ns of PH2 beside a 2.5 µm switch for all of PH2, with the VCMI switch of 16 fingers | 0.98 to 4.89 at the corners, 0.71 to 6.64 in 30 samples | 28.5 ns to 111.5 ns | 63.4 ns to 112.7 ns | meets every row, but with −38 fC to −45 fC of code-0 charge (see The fix) |
-| the same with the VCMI switch of 3 fingers (drawn) | 0.68 to 2.83 at the corners, 0.74 to 1.76 in 30 samples | 28.4 ns to 110.0 ns | 64.3 ns to 111.0 ns | meets every row |
+| a 40 µm switch for the first 20 ns to 56 ns of PH2 beside a 2.5 µm switch for all of PH2, with the VCMI switch of 16 fingers | 0.98 to 4.89 at the corners, 0.71 to 6.64 in 30 samples | 28.5 ns to 111.5 ns | 63.4 ns to 112.7 ns | meets the 15 ppm row, but with −38 fC to −45 fC of code-0 charge (see The fix) |
+| the same with the VCMI switch of 3 fingers (drawn) | 0.68 to 2.83 at the corners, 0.74 to 1.76 in 30 samples | 28.4 ns to 110.0 ns | 64.3 ns to 111.0 ns | meets the 15 ppm row; the settling row as worded is open (see Settling) |
 
 A capacitor on VTOP was not drawn. The 10 pF that the trace needed for 19 ppm would take 1200 µm² as a MOS capacitor, against 54 µm² left in the area budget, and would add 1.4 kT/Cs of noise to the 5 kT/Cs of the sizing budget.
 
@@ -249,16 +249,16 @@ These runs were made on the layout described here.
 
 | Command | Result | Duration |
 |---|---|---|
-| `.ci/run` on a clean clone, under `taskset -c 0,1` with an empty HOME | exit 0: `make test` 489 passed, both sign-off runs OPEN with only the rows of `signoff/pending` open | 13 min 27 s, 26.1 min of processor time for the whole run |
-| `signoff run signoff/dac1.toml`, within that run on two cores | OPEN: drc, lvs and pex pass for `dac1_array` and `dac1`, the area goal passes, the rows `unit_ratio_error`, `unit_ratio_error_mc`, `code_linearity`, `code_linearity_mc`, `settling`, `vtop_min` and `unit_coupling` are met, the DWA and INL rows are open, and the 10 planted faults are caught | 776 s, of which spec 568 s and faults 207 s |
-| `signoff run signoff/primitives.toml`, within that run | OPEN: drc, lvs and pex pass for all 16 test cells; no row judges them yet | 7 s |
-| `signoff run signoff/dac1.toml` on eight cores | the figures of this datasheet, the same as in the two-core run | 7 min 39 s, with other runs beside it |
-| `signoff sim signoff/dac1_rc.toml settle` | the settling figures with wire resistance | about 1.5 min for two corners |
+| `.ci/run` on a clean clone, under `taskset -c 0,1` with an empty HOME | exit 0: `make test` 491 passed, both sign-off runs OPEN with only the rows of `signoff/pending` open | 13 min 18 s, 25.9 min of processor time for the whole run |
+| `signoff run signoff/dac1.toml`, within that run on two cores | OPEN: drc, lvs and pex pass for `dac1_array` and `dac1`, the area goal passes, the rows `unit_ratio_error`, `unit_ratio_error_mc`, `code_linearity`, `code_linearity_mc`, `vtop_min` and `unit_coupling` are met, the settling row is missed at ff_cold and ff_hot, the DWA and INL rows are open, all of them in `signoff/pending`, and the 10 planted faults are caught | 761 s, of which spec 598 s and faults 162 s |
+| `signoff run signoff/primitives.toml`, within that run | OPEN: drc, lvs and pex pass for all 16 test cells; no row judges them yet | 8 s |
+| `signoff run signoff/dac1.toml` on eight cores, before the settle bench took its band as the row words it | the same figures but for the settling row | 5 min 31 s |
+| `signoff sim signoff/dac1_rc.toml settle` | the settling figures with wire resistance | about 1.5 min |
 | `signoff sim signoff/dac1.toml units --corner tt --samples 0 --at rref=1m` | 4.81 ppm of code linearity with 1 mΩ references | 39 s |
 | `make switch-check` | the first column of the switch-level check and its picture | 1 min 4 s |
 | `signoff sim signoff/dac1.toml switch_check --corner ss_cold` | the second column | 7 s |
 
-Within the two-core run each `units` run took about 30 s of one core, against 59 s to 80 s with eight runs at a time for the first drawing. The `dac1` run has 35 `units` runs for its rows and 10 for the two faults on the unit ratio row, 5 `settle` runs and the coupling command, and the whole of CI used 26.1 minutes of processor time, so the `dac1` run took less than that, within the 40 minutes that the review set for it. The plan's 10 s for one `units` run and 15 min of one core for the whole `dac1` run are still missed. The redrawn cell extracts 320 transistors against the first drawing's 386, and the deck draws each clock fall in 5 steps instead of 10, but it also limits the time step to 2 ns (Charge measurement).
+Within the two-core run each `units` run took about 30 s of one core, against 59 s to 80 s with eight runs at a time for the first drawing. The `dac1` run has 35 `units` runs for its rows and 10 for the two faults on the unit ratio row, 5 `settle` runs and the coupling command, and the whole of CI used 25.9 minutes of processor time, so the `dac1` run took less than that, within the 40 minutes that the review set for it. The plan's 10 s for one `units` run and 15 min of one core for the whole `dac1` run are still missed. The redrawn cell extracts 307 transistors against the first drawing's 386, and the deck draws each clock fall in 5 steps instead of 10, but it also limits the time step to 2 ns (Charge measurement).
 
 The shrunk_switch fault draws the VREFP switch of unit 5 with fingers of half the width, in the layout only. LVS reports `XSW5/MP is pfet_01v8 W=18 L=0.15 in the schematic and W=9 L=0.15 in the layout`. LVS compares width and length but never the finger count, so `tests/test_dac1.py` counts every switch's fingers against the schematic, the two VX switches, MRESET and the delay capacitor among them.
 
