@@ -324,21 +324,21 @@ def dac1(layout):
         trans = db.Trans(x, stack_y - device.pins["D"][1].center().y)
         cell.insert(db.CellInstArray(device.cell.cell_index(), trans))
         placed[net] = {pin: metal_box.transformed(trans) for pin, (_, metal_box) in device.pins.items()}
-    boost, left, right = placed["boost"], placed["dump"], placed["reset"]
+    boost, dump, reset = placed["boost"], placed["dump"], placed["reset"]
     for pin, metal in (("S", "met2"), ("D", "met2"), ("B", "met1")):
-        box(shapes, metal, boost[pin].right - 100, boost[pin].bottom, left[pin].left + 100, boost[pin].top)
-    box(shapes, "met2", left["D"].right - 100, left["D"].bottom, right["D"].left + 100, left["D"].top)
-    box(shapes, "met1", left["B"].right - 100, left["B"].bottom, right["B"].left + 100, left["B"].top)
-    top_x = snap((left["B"].right + right["B"].left) // 2)
+        box(shapes, metal, boost[pin].right - 100, boost[pin].bottom, dump[pin].left + 100, boost[pin].top)
+    box(shapes, "met2", dump["D"].right - 100, dump["D"].bottom, reset["D"].left + 100, dump["D"].top)
+    box(shapes, "met1", dump["B"].right - 100, dump["B"].bottom, reset["B"].left + 100, dump["B"].top)
+    top_x = snap((dump["B"].right + reset["B"].left) // 2)
     stack(shapes, top_x, stack_y, 2, 5, columns=3)
     vtop = array.pins["VTOP"][1]
     box(shapes, "met5", vtop.right - 1000, vtop.bottom, top_x + pad(5, 3)[0] // 2, vtop.top)
-    pins["VX"] = ("met2", db.Box(boost["S"].left, boost["S"].bottom, left["S"].right, left["S"].top))
-    pins["VCMI"] = ("met2", right["S"])
+    pins["VX"] = ("met2", db.Box(boost["S"].left, boost["S"].bottom, dump["S"].right, dump["S"].top))
+    pins["VCMI"] = ("met2", reset["S"])
 
     # Phases from the row up the right side to the top-plate switch gates
-    top_gate_y = snap(max(right["G"].center().y, left["G"].center().y))
-    for index, (net, target) in enumerate((("PH1", right), ("PH2", left))):
+    top_gate_y = snap(max(reset["G"].center().y, dump["G"].center().y))
+    for index, (net, target) in enumerate((("PH1", reset), ("PH2", dump))):
         x = PHASE_X[index]
         run_y = top_gate_y + index * PHASE_STEP
         gate_y = snap(target["G"].center().y)
@@ -403,7 +403,7 @@ def dac1(layout):
     row_left, row_right = SLOT_X - logic.GATE_SPACE // 2, SLOT_X + row.width + logic.GATE_SPACE // 2
     box(shapes, "met1", inside.left - band // 2, row_y - rail_half, row_left + 100, row_y + rail_half)
     box(shapes, "met1", row_right - 100, row_y - rail_half, inside.right + band // 2, row_y + rail_half)
-    box(shapes, "met1", right["B"].right - 100, right["B"].bottom, inside.right + band // 2, right["B"].top)
+    box(shapes, "met1", reset["B"].right - 100, reset["B"].bottom, inside.right + band // 2, reset["B"].top)
     box(shapes, "met1", shot_right - 100, shot_y - rail_half, inside.right + band // 2, shot_y + rail_half)
     dummies = array.pins["VSS"][1]
     stack_x = snap(band_left)
