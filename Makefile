@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := signoff/dac1.toml signoff/primitives.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all gds rtl lock signoff charges switch-check check-dwa dwa figures test clean
+.PHONY: all gds rtl lock signoff charges switch-check check-dwa check-layout dwa figures test clean
 
 all: gds signoff
 
@@ -23,6 +23,10 @@ check-dwa:
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s tb_dwa_pointer -o build/rtl/tb_dwa_pointer.vvp rtl/tb_dwa_pointer.v rtl/dwa_pointer.v
 	vvp -n build/rtl/tb_dwa_pointer.vvp
+
+# Layout matching of every built capacitor array
+check-layout: gds
+	$(PYTHON) -m mbale.checks.matching --folder build/gds
 
 # Copy the locked specification while designing; CI never runs this
 lock:
@@ -60,7 +64,7 @@ dwa: gds rtl
 figures:
 	PYTHONPATH=. $(PYTHON) doc/figures/draw.py doc/figures
 
-test: check-dwa
+test: check-dwa check-layout
 	$(PYTHON) -m pytest -q tests
 
 clean:
