@@ -322,6 +322,32 @@ def test_two_arrays_apart(tmp_path):
     assert [array.failures for array in found] == [[], []]
 
 
+@pytest.mark.parametrize("capm_gap, arrays", [(10000, 2), (9995, 1)])
+def test_array_reach(tmp_path, capm_gap, arrays):
+    case = make_case.Case()
+    boxes = [box for pair in case.array.halves.values() for box in pair] + case.array.dummies
+    cell = case.array.cell.bbox()
+    beyond = (cell.right - max(box.right for box in boxes)) + (min(box.left for box in boxes) - cell.left)
+    case.twin(capm_gap - beyond)
+    found = matching.check_layout(case.write(tmp_path / "twins.gds"))
+    assert len(found) == arrays
+
+
+@pytest.mark.parametrize("start, fails", [(1000, False), (995, True)])
+def test_signal_near_the_array_under_a_vtop_exit(tmp_path, start, fails):
+    # Inside the array means within 1 um of its capm, here above the top row of dummies
+    case = make_case.Case()
+    boxes = [box for pair in case.array.halves.values() for box in pair] + case.array.dummies
+    top = max(box.top for box in boxes)
+    metal5 = db.Region(case.array.cell.shapes(case.layout.layer(*make_case.LAYERS["met5"])))
+    exit_box = next((metal5 & db.Region(db.Box(-10 ** 6, top + 990, 10 ** 6, top + 1010))).each()).bbox()
+    wire = db.Box(exit_box.left - 1000, top + start, exit_box.right + 1000, top + start + 300)
+    case.add("met2", wire)
+    case.label("met2", "PH1", wire)
+    _, text = failures(case, tmp_path)
+    assert ("route: PH1's met2 lies under VTOP met5" in text) == fails
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss: capm within 10 um of each other are taken as one array, so two "
                                        "good arrays 5 um apart fail")
 def test_two_arrays_close(tmp_path):
