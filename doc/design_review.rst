@@ -249,13 +249,14 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - Each escaped defect is kept as a patch under ``tests/faults/`` with a
        ``[[fault]]`` entry, which ``signoff run`` plants on every run.
      - CI: the five ``[[fault]]`` entries of ``signoff/dac1.toml``, each
-       caught by ``tests/test_layout.py`` on the patched copy. Those tests
-       read the centroids, the ring and the half-unit sizes from the records
-       that the drawing code returns, and only the route rule from the drawn
-       shapes. CI: the half-unit drawn 1 % large is also planted by
-       ``half_unit_1pct_large.patch`` and caught by ``spec:unit_ratio_error``.
-       Not built yet: ``mbale.checks.matching``, which reads all of them from
-       the GDS.
+       caught by ``make check-layout`` (``mbale.checks.matching``, which reads
+       the array from the GDS) on the patched copy, with the line that names
+       the defect. CI: the two edits that escaped the review of the first
+       drawing of ``dac1``, a dummy's capm left out and a 10 µm gap in the
+       guard ring, planted by ``dummy_capm_removed.patch`` and
+       ``guard_ring_gap.patch`` and caught the same way. CI: the half-unit
+       drawn 1 % large is also planted by ``half_unit_1pct_large.patch`` and
+       caught by ``spec:unit_ratio_error``.
    * - 19
      - The coupling check passed a netlist with a unit missing, with a unit
        listed twice, with every coupling at zero or negative, and with

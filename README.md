@@ -20,10 +20,11 @@ The first release builds the feedback path of the 2+1 incremental ADC of "A 2+1 
 | `mbale.checks.unit_model` | each DAC1 unit's charge against 2·Ca·(w + dw)(l + dw) plus its wiring, each code's deviation from the sum of its units, and the bow of those deviations in ppm of full scale (`code_linearity_ppm`), as the post script of the `units` bench | built |
 | `rtl/dwa_pointer.v` | the data-weighted-averaging pointer for 12 or 4 elements, which takes the code on STROBE within PH1 | built; `make check-dwa` in Icarus, and the `dwa` bench drives `dac1` with it through XSPICE `d_cosim` |
 | `mbale.checks.dwa` | level error and usage spread of a DWA sequence, as the post script of the `dwa` bench | built |
+| `mbale.checks.matching` | the layout matching check of every capacitor array read from the GDS (full grid of identical halves, dummy ring, unit centroids within 0.1 µm, no wire of another net under VTOP) and of a block's guard ring, as `make check-layout` | built; passes on `dac1_array` and `dac1`; see the guide "Layout matching check" |
 | `dac1_array` | 12 units of two 22.25 µm half-units each (1.771 pF at low capacitors) in a 6 × 4 core inside a dummy ring | DRC, LVS and extraction clean; see the datasheet "DAC1 capacitor array" |
 | `dac1` | the array, 12 switch cells in unit order, the phase generator, a wide and a narrow switch from VTOP to VX with the one-shot that times the wide one, the VCMI switch and a p-tap guard ring, in 0.0399 mm² | DRC, LVS and extraction clean; unit ratio and code linearity rows met at every corner and in 30 samples, and the VTOP row at every corner; the DWA rows met at every corner with the pointer logic co-simulated; the settling row is met about the end of PH2 but not at ff_cold and ff_hot as it is worded, and the INL rows are open; see the datasheet "DAC1" |
 
-DAC2, the threshold ladder, matched pairs, mirrors, resistor strings, the behavioural loop and the layout matching check are not built yet. `signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
+DAC2, the threshold ladder, matched pairs, mirrors, resistor strings and the behavioural loop are not built yet. `signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
 
 ## Installing
 
@@ -55,8 +56,9 @@ This also installs `klayout`, `numpy` and `pytest`. Add `figures` in the bracket
 | Command | What it does |
 |---|---|
 | `make` | builds every GDS into `build/gds` and runs `signoff run` on every configuration |
-| `make test` | `make check-dwa`, then the Python tests |
+| `make test` | `make check-dwa` and `make check-layout`, then the Python tests |
 | `make check-dwa` | the stand-alone Icarus test of the DWA pointer logic, every code from every pointer position for 12 and 4 elements |
+| `make check-layout` | the layouts, then the layout matching check of every built capacitor array and of the guard ring of `dac1` |
 | `make rtl` | compiles the DWA pointer logic for 12 and 4 elements into `build/rtl` for the co-simulation |
 | `make gds` | only the layouts |
 | `make signoff` | the layouts and the pointer logic, then `signoff run` on every configuration, each with its duration |
@@ -89,5 +91,5 @@ print(array.pins)
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` the patches that `signoff` plants |
-| `doc/` | datasheets, the sizing study and the design review |
+| `doc/` | datasheets, the sizing study, the guide to the layout matching check and the design review |
 | `.ci/run` | the CI entry, which installs what it uses, runs `make test` and `make signoff` and prints `signoff/pending` |

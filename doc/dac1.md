@@ -330,8 +330,10 @@ The planted faults of the unit capacitors are these.
 | `cap_2pct_large_lvs` | both halves of unit 3 2 % long in one side (`cap_2pct_large.patch`) | `lvs` | `XARRAY/XC3a` area 1009.9 µm² against 990.12 µm² |
 | `cap_2pct_large_ratio` | the same patch | `spec:unit_ratio_error` | 1.819 % to 1.838 % over the five corners |
 | `half_unit_1pct_large` | one half of unit 3 1 % larger in area (`half_unit_1pct_large.patch`), within the 1 % tolerance of LVS | `spec:unit_ratio_error` | 0.453 % to 0.458 % |
-| `no_dummy_ring` | `dac1_array` without its ring of dummy half-units (`no_dummy_ring.patch`) | `tests/test_layout.py` | the layout tests fail |
+| `no_dummy_ring` | `dac1_array` without its ring of dummy half-units (`no_dummy_ring.patch`) | `make check-layout` | every active half of the core's edge has no neighbour, `slot (0, 0) has no neighbour below, left` first |
+| `dummy_capm_removed` | `dac1` with the capm of the dummy at slot (5, 3) left out (`dummy_capm_removed.patch`) | `make check-layout` | `grid: slot (5, 3) holds no capm` |
+| `guard_ring_gap` | `dac1` with 10 µm of the left side of its guard ring cut out (`guard_ring_gap.patch`) | `make check-layout` | `the guard ring's tap is open` |
 
-The dummy ring is checked on the records that the drawing code returns. The check of the plan that reads the ring from the GDS, `mbale.checks.matching` behind `make check-layout`, is not built yet, and two layout edits that escaped every check stay listed in `signoff/pending` as `mutation:dummy_capm_removed` and `mutation:guard_ring_gap` until it is.
+The last two are the layout edits that escaped DRC, LVS, the `units` bench and the layout tests in the review of the first drawing of `dac1`. `make check-layout` reads the array and the guard ring from the GDS (see the guide "Layout matching check").
 
 The INL rows wait for the behavioural loop that will run as the `units` bench's post script, and stay listed in `signoff/pending`.

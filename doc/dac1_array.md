@@ -43,7 +43,7 @@ Unit k has one half in the lower two rows of the core and its twin at the point-
 
 Matching at this size is set by routing, because the kit's mismatch for a unit is only about 0.015 %. Each half-unit reaches its bottom plate through two via2 cuts in a 0.5 µm extension of its met3 plate on the side of its channel. A met2 track then runs straight down a channel beside the column, out of the array. Columns in the left half use the channel on their left and columns in the right half the channel on their right, so the two halves mirror each other. The track of row r is the r-th from the plate, so no route crosses another. Inside the array the two routes of every unit add up to the same length, because the halves sit in rows r and 3 - r. Below the array a met3 bar joins the two tracks of each unit. These bars differ in length, and the met2 down to bar k grows by 2.8 µm per unit index, but that part lies outside the array.
 
-Above its capm every half-unit, active or dummy, has exactly the same metal: met4 over the capm, four via4 cuts at its centre, and a 6 µm met5 strap over the middle of the capm with a 1.6 µm stub along its top edge towards the channel. `tests/test_layout.py` compares these shapes slot by slot. The active halves of a column are joined on met5 by a 1.6 µm bridge across each row gap. The top active half of each column carries VTOP into the channel of the top row, which holds no track, and from there up to the met5 bar above the array. No VTOP metal lies over a dummy, and no bottom-plate route lies under VTOP metal anywhere in the array.
+Above its capm every half-unit, active or dummy, has exactly the same metal: met4 over the capm, four via4 cuts at its centre, and a 6 µm met5 strap over the middle of the capm with a 1.6 µm stub along its top edge towards the channel. `tests/test_layout.py` compares these shapes slot by slot on the drawing, and `make check-layout` on the GDS. The active halves of a column are joined on met5 by a 1.6 µm bridge across each row gap. The top active half of each column carries VTOP into the channel of the top row, which holds no track, and from there up to the met5 bar above the array. No VTOP metal lies over a dummy, and no bottom-plate route lies under VTOP metal anywhere in the array.
 
 The pictures show the top left and bottom left corners of the array. `make figures` draws them from the code that draws the cell (met2 yellow, met3 blue, capm grey, met4 green, met5 red).
 
@@ -92,17 +92,17 @@ No row judges these figures. The specification's `unit_ratio_error` rows are jud
 
 ## Planted faults
 
-Five layout defects that passed DRC, LVS and the coupling check in the review of the first drawing are kept as patches under `tests/faults/`, and `signoff run signoff/dac1.toml` plants each one in a copy of the project on every run.
+Five layout defects that passed DRC, LVS and the coupling check in the review of the first drawing are kept as patches under `tests/faults/`, and `signoff run signoff/dac1.toml` plants each one in a copy of the project on every run. Each is caught by the layout matching check (`make check-layout`), which reads the array from the GDS. The guide "Layout matching check" gives the line that each one prints.
 
 | Patch | Defect | Caught by |
 |---|---|---|
-| `half_large.patch` | one half of unit 3 about 1 % larger in area, so the unit is about 0.5 % large | `tests/test_layout.py` (half-unit sizes) |
-| `half_moved.patch` | one half of unit 7 moved 1.0 µm towards the centre, its centroid 0.5 µm off | `tests/test_layout.py` (centroids, ring, routes) |
-| `dummy_removed.patch` | one dummy of the bottom row left out | `tests/test_layout.py` (full ring) |
-| `halves_exchanged.patch` | one half of unit 4 exchanged with one half of unit 5, both centroids 13.075 µm off | `tests/test_layout.py` (centroids) |
-| `route_under_vtop.patch` | 20 µm of unit 0's route under VTOP met5 inside the array | `tests/test_layout.py` (no met2 under met5) |
+| `half_large.patch` | one half of unit 3 about 1 % larger in area, so the unit is about 0.5 % large | `make check-layout` (shape, grid and centroid) |
+| `half_moved.patch` | one half of unit 7 moved 1.0 µm towards the centre, its centroid 0.5 µm off | `make check-layout` (grid, centroid and route) |
+| `dummy_removed.patch` | one dummy of the bottom row left out | `make check-layout` (grid and ring) |
+| `halves_exchanged.patch` | one half of unit 4 exchanged with one half of unit 5, both centroids 13.075 µm off | `make check-layout` (centroid) |
+| `route_under_vtop.patch` | 20 µm of unit 0's route under VTOP met5 inside the array | `make check-layout` (route) |
 
-Note that these tests read the centroids, the ring and the half-unit sizes from the records that the drawing code returns, and only the route rule from the drawn shapes. A defect drawn apart from those records would pass them. The layout matching check, which reads the GDS, is not built yet.
+`tests/test_layout.py` checks the same properties on the records that the drawing code returns, in `make test`, and catches each of these patches as well, which the fault entries of earlier releases showed in CI. The fault entries now run `make check-layout` only.
 
 ## Hand check of one unit
 
