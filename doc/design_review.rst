@@ -302,7 +302,8 @@ part, and its row stays in ``signoff/pending`` until it runs.
        fall in 5 steps instead of 10, and CI's time is measured on two
        cores. The ``dwa`` bench keeps the time-step tolerance that XSPICE
        would lower, which takes one run from 62 s to 39 s; with it and its
-       fault the whole CI run took 29 processor-minutes.
+       fault the whole CI run took 29 processor-minutes, and 33 once the
+       layout matching check and its eight faults were added.
      - The ``.ci/run`` time under ``taskset -c 0,1`` and the processor
        time of ``signoff run signoff/dac1.toml``, in the DAC1 datasheet,
        Sign-off.

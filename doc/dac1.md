@@ -306,9 +306,9 @@ These runs were made on the layout described here.
 
 | Command | Result | Duration |
 |---|---|---|
-| `.ci/run` on a clean clone, under `taskset -c 0,1` with an empty HOME | exit 0: `make check-dwa` 1986 checks passed, `make test` 528 passed, both sign-off runs OPEN with only the rows of `signoff/pending` open | 16 min 21 s, 29.1 min of processor time for the whole run |
-| `signoff run signoff/dac1.toml`, within that run on two cores | OPEN: drc, lvs and pex pass for `dac1_array` and `dac1`, the area goal passes, the rows `unit_ratio_error`, `unit_ratio_error_mc`, `code_linearity`, `code_linearity_mc`, `dwa_level_error`, `dwa_usage_spread`, `vtop_min` and `unit_coupling` are met, the settling row is missed at ff_cold and ff_hot, the INL rows are open, all of them in `signoff/pending`, and the 12 planted faults are caught (`dwa_wrap_level` at 3.995 to 3.997 unit charges, `dwa_wrap_standalone` with `check-dwa failed`) | 940 s, of which spec 623 s and faults 316 s |
-| `signoff run signoff/primitives.toml`, within that run | OPEN: drc, lvs and pex pass for all 16 test cells; no row judges them yet | 8 s |
+| `.ci/run` on a clean clone, under `taskset -c 0,1` with an empty HOME | exit 0: `make check-dwa` 1986 checks passed, `make check-layout` 2 arrays passed, `make test` 596 passed and 3 expected failures, both sign-off runs OPEN with only the rows of `signoff/pending` open | 18 min 45 s, 32.9 min of processor time for the whole run |
+| `signoff run signoff/dac1.toml`, within that run on two cores | OPEN: drc, lvs and pex pass for `dac1_array` and `dac1`, the area goal passes, the rows `unit_ratio_error`, `unit_ratio_error_mc`, `code_linearity`, `code_linearity_mc`, `dwa_level_error`, `dwa_usage_spread`, `vtop_min` and `unit_coupling` are met, the settling row is missed at ff_cold and ff_hot, the INL rows are open, all of them in `signoff/pending`, and the 14 planted faults are caught, the eight layout faults by `make check-layout` | 1079 s, of which spec 744 s and faults 334 s |
+| `signoff run signoff/primitives.toml`, within that run | OPEN: drc, lvs and pex pass for all 16 test cells; no row judges them yet | 7 s |
 | `signoff run signoff/dac1.toml` on eight cores, before the settle bench took its band as the row words it | the same figures but for the settling row | 5 min 31 s |
 | `signoff sim signoff/dac1_rc.toml settle` | the settling figures with wire resistance | about 1.5 min |
 | `signoff sim signoff/dac1.toml dwa --corner tt`, alone on one core | the tt column of the DWA rows | 43 s |
@@ -317,7 +317,7 @@ These runs were made on the layout described here.
 | `make switch-check` | the first column of the switch-level check and its picture | 1 min 4 s |
 | `signoff sim signoff/dac1.toml switch_check --corner ss_cold` | the second column | 7 s |
 
-Within the two-core run each `units` run took about 30 s of one core, against 59 s to 80 s with eight runs at a time for the first drawing. The `dac1` run has 35 `units` runs for its rows and 10 for the two faults on the unit ratio row, 5 `settle` runs, 5 `dwa` runs for its rows and 5 for the wrap fault, and the coupling command. The whole of CI used 29.1 minutes of processor time, so the `dac1` run took less than that, within the 40 minutes that the review set for it. The plan's 10 s for one `units` run and 15 min of one core for the whole `dac1` run are still missed. The redrawn cell extracts 307 transistors against the first drawing's 386, and the deck draws each clock fall in 5 steps instead of 10, but it also limits the time step to 2 ns (Charge measurement).
+Within the two-core run each `units` run took about 30 s of one core, against 59 s to 80 s with eight runs at a time for the first drawing. The `dac1` run has 35 `units` runs for its rows and 10 for the two faults on the unit ratio row, 5 `settle` runs, 5 `dwa` runs for its rows and 5 for the wrap fault, and the coupling command. The whole of CI used 32.9 minutes of processor time, so the `dac1` run took less than that, within the 40 minutes that the review set for it. The plan's 10 s for one `units` run and 15 min of one core for the whole `dac1` run are still missed. The redrawn cell extracts 307 transistors against the first drawing's 386, and the deck draws each clock fall in 5 steps instead of 10, but it also limits the time step to 2 ns (Charge measurement).
 
 The shrunk_switch fault draws the VREFP switch of unit 5 with fingers of half the width, in the layout only. LVS reports `XSW5/MP is pfet_01v8 W=18 L=0.15 in the schematic and W=9 L=0.15 in the layout`. LVS compares width and length but never the finger count, so `tests/test_dac1.py` counts every switch's fingers against the schematic, the two VX switches, MRESET and the delay capacitor among them.
 

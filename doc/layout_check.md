@@ -63,7 +63,7 @@ Inside `dac1` the bottom plates carry no labels, so each unit is named after the
 
 ## Results
 
-`make check-layout` on the layouts of this release gave these figures.
+`make check-layout` gave these figures within `make test` of the two-core CI run that the DAC1 datasheet lists under Sign-off.
 
 | Layout | Units | Dummies | Grid | Worst centroid distance | VTOP met5 margin spread | Guard ring | Result |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Inside `dac1` the bottom plates carry no labels, so each unit is named after the
 
 ## Planted faults
 
-`signoff run signoff/dac1.toml` plants each of these patches in a copy of the project, runs `make check-layout` there, and expects the line given. The first five and the last two escaped DRC, LVS and the coupling check in the reviews of the layout.
+`signoff run signoff/dac1.toml` plants each of these patches in a copy of the project, runs `make check-layout` there, and expects the line given. In that CI run each one printed its line. The first five and the last two escaped DRC, LVS and the coupling check in the reviews of the layout.
 
 | Patch | Defect | Line expected |
 |---|---|---|
