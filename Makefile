@@ -1,7 +1,7 @@
 # MBALE build and sign-off
 
 PYTHON ?= python3
-CONFIGS := signoff/dac1.toml signoff/primitives.toml
+CONFIGS := signoff/dac1.toml signoff/dac1_rc.toml signoff/primitives.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
 .PHONY: all gds rtl lock signoff charges switch-check check-dwa check-layout dwa figures test clean

@@ -62,7 +62,10 @@ set num_threads=1
 * that the solver steps as in the units bench, which this bench is compared with.
 set xtrtol=7
 set numdgt=12
-option klu method=gear
+* The charge tolerance is 0.1 fC instead of the default 10 fC, as in the
+* units bench, where single unit charges of the drawing with the local gates
+* of the top-plate switches moved by up to 13 fC under the default
+option klu method=gear chgtol=1e-16
 save v(meter) v(vdd) v(code0) v(code1) v(code2) v(code3)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5)
 + v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11)

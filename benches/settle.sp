@@ -62,10 +62,15 @@ let ph2_outside = ph2_during * (abs(charge - ph2_charge_fc) gt ph2_band)
 let ph2_settle_ns = 1e9 * (vecmax(time * ph2_outside) - 210n)
 let step_fc = ph2_charge_fc - period_charge_fc
 
+* Widest excursion after PH2 about the charge at the end of the period, mostly
+* while the plates return in PH1 and VTOP dips
+let ph1 = (time ge 811n) and (time le 1007n)
+let ph1_excursion_fc = vecmax(abs(charge - period_charge_fc) * ph1)
+
 * Lowest VTOP over the whole period
 let period = (time ge 210n) and (time le 1020n)
 let vtop_min_v = vecmin(v(xdut.vtop) * period + 10 * (1 - period))
 
-print ph2_charge_fc period_charge_fc step_fc settle_ns ph2_settle_ns vtop_min_v
+print ph2_charge_fc period_charge_fc step_fc ph1_excursion_fc settle_ns ph2_settle_ns vtop_min_v
 .endc
 .end

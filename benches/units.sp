@@ -51,7 +51,10 @@ Xdut vx vcmi vrefp vrefn
 .control
 set num_threads=1
 set numdgt=12
-option klu method=gear
+* The charge tolerance is 0.1 fC instead of the default 10 fC: on the drawing
+* with the local gates of the top-plate switches, single unit charges moved
+* by up to 13 fC under the default
+option klu method=gear chgtol=1e-16
 save v(meter) v(vdd) v(refp_source)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5)
 + v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11)

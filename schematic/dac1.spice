@@ -83,8 +83,19 @@ XSW8 BOT8 SEL8 P1DB P2D VREFP VREFN VDD VSS dac1_switch
 XSW9 BOT9 SEL9 P1DB P2D VREFP VREFN VDD VSS dac1_switch
 XSW10 BOT10 SEL10 P1DB P2D VREFP VREFN VDD VSS dac1_switch
 XSW11 BOT11 SEL11 P1DB P2D VREFP VREFN VDD VSS dac1_switch
+* Local gates of the top-plate switches
+XTOP1 GF GFB VDD VSS dac1_inv
+XTOP2 DB DG VDD VSS dac1_inv
+XTOP3 PH2 DB VDD VSS dac1_inv
 * Top-plate switches
+* MBOOST is a T-switch: MBOOSTT from VTOP and MBOOSTX to VX in series, and
+* MHOLD ties their middle node to VCMI while GF is low. MDUMPD, with source
+* and drain on VX and the complement of MDUMP's gate, takes back the charge
+* that MDUMP leaves in VX as it opens.
 MRESET VCMI PH1 VTOP VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
-MBOOST VX GF VTOP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
-MDUMP VX PH2 VTOP VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1
+MBOOSTT MID GF VTOP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
+MBOOSTX VX GF MID VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
+MHOLD MID GFB VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+MDUMP VX DG VTOP VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1
+MDUMPD VX DB VX VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1
 .ends dac1

@@ -215,6 +215,27 @@ def test_settle_counts_the_step_when_the_vx_switch_opens(tmp_path, farads, late)
         assert run.figures["settle_ns"] == pytest.approx(run.figures["ph2_settle_ns"], abs=5)
 
 
+# PH1 excursion: VTOP's dip while the plates return, coupled into VX, against the dip times the coupling
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_ph1_excursion_is_the_coupled_dip(tmp_path, sign):
+    # sign -1 couples VTOP itself into VX, which pulls the charge down while VTOP dips; sign 1 couples -VTOP through
+    # 1 kohm, which pushes it up by as much
+    farads = 2e-15
+    standin = tmp_path / "coupled.spice"
+    coupling = (f"Ecouple mirror VSS VTOP VSS -1\nRcouple mirror coupled 1k\nCcouple coupled VX {farads}\n" if sign > 0
+                else f"Ccouple VTOP VX {farads}\n")
+    standin.write_text(STANDIN.read_text().replace("* Units\n", coupling + "* Units\n", 1))
+    run = run_bench("settle.sp", tmp_path, standin=standin, top=999.0)
+    dip = 0.4 - run.figures["vtop_min_v"]
+    assert dip == pytest.approx(STEP * 1000 / (REFERENCE_OHMS + SWITCH_OHMS / 12 + 1000), rel=0.01)
+    assert run.figures["ph1_excursion_fc"] == pytest.approx(1e15 * farads * dip, rel=0.03)
+
+
+def test_ph1_excursion_without_coupling(tmp_path):
+    run = run_bench("settle.sp", tmp_path, top=999.0)
+    assert 0 <= run.figures["ph1_excursion_fc"] < 0.01
+
+
 # DWA bench with the pointer logic compiled from a copy of rtl/, perhaps with a fault patch
 def compile_logic(folder, patch=None):
     shutil.copytree(ROOT / "rtl", folder / "rtl")

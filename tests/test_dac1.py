@@ -78,20 +78,24 @@ def test_every_bottom_plate_switch_has_the_schematic_fingers_and_width(block, si
         assert (found, total, lengths) == (count, round(width * 1000), {round(length * 1000)}), f"unit {unit}"
 
 
+TOP_SWITCHES = (("MRESET", dac1.RESET_SWITCH), ("MBOOSTT", dac1.BOOST_SWITCH), ("MBOOSTX", dac1.BOOST_SWITCH),
+                ("MHOLD", dac1.HOLD_SWITCH), ("MDUMP", dac1.DUMP_SWITCH), ("MDUMPD", dac1.DUMMY_SWITCH))
+
+
 def test_top_plate_switches_have_the_schematic_fingers_and_width(block):
     layout, drawn = block
     _, devices = subckt("dac1")
     diff = db.Region(drawn.cell.begin_shapes_rec(layout.layer(*LAYERS["diff"]))).merged()
     boxes = [polygon.bbox() for polygon in diff.each()]
-    found = {}
-    for name, size in (("MRESET", dac1.RESET_SWITCH), ("MBOOST", dac1.BOOST_SWITCH), ("MDUMP", dac1.DUMP_SWITCH)):
+    for name, size in TOP_SWITCHES:
         width, length, count = size
-        assert devices[name] == (width * count, length, count)
+        assert devices[name] == (width * count, length, count), name
+        alike = sum(1 for other, other_size in TOP_SWITCHES if other_size == size)
         wide = [box for box in boxes if box.height() == round(width * 1000)
                 and fingers(layout, drawn.cell, box)[0] == count]
-        assert len(wide) == 1, name
-        found[name] = fingers(layout, drawn.cell, wide[0])
-        assert found[name] == (count, round(width * count * 1000), {round(length * 1000)}), name
+        assert len(wide) == alike, name
+        for box in wide:
+            assert fingers(layout, drawn.cell, box) == (count, round(width * count * 1000), {round(length * 1000)}), name
 
 
 def test_delay_capacitor_matches_the_schematic(block):

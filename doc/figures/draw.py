@@ -65,6 +65,9 @@ def main(folder):
     box = block.cell.dbbox()
     picture(layout, block.cell, (box.left, box.bottom, box.right, box.top), Path(folder) / "dac1.png")
     picture(layout, block.cell, (1, -36, 37, -16), Path(folder) / "dac1_switches.png")
+
+    # Top-plate switches and their local gates at the top right
+    picture(layout, block.cell, (160, 142.5, 200, 154.5), Path(folder) / "dac1_top_switches.png")
     return 0
 
 

@@ -19,8 +19,15 @@ RESET_SWITCH = (5.0, 0.15, 3)
 # VX is held by a wide switch for the first tens of ns of PH2 and by a narrow one to its end. Only the narrow
 # one opens while the plates hold the code, so little charge is left to split against the code-dependent load
 # of VTOP, which the shared reference resistance makes nonlinear in the code.
-BOOST_SWITCH = (5.0, 0.15, 8)
+# The wide switch is a T: two halves in series, and a hold switch that ties their middle node MID to VCMI
+# while they are off, so that VTOP's dip in PH1 no longer couples into VX through the 8 fF between the
+# terminals of one wide switch.
+BOOST_SWITCH = (5.0, 0.15, 8)    # each half
+HOLD_SWITCH = (1.0, 0.15, 1)
 DUMP_SWITCH = (2.5, 0.15, 1)
+# A dummy with source and drain on VX takes back the charge that the narrow switch leaves in VX as it opens;
+# its gate is the complement of the narrow switch's gate, both from local inverters on PH2.
+DUMMY_SWITCH = (1.4, 0.15, 1)
 DELAY_CAP = (4.0, 4.0)   # nfet gate width and length loading the one-shot's delay node, S, D and body on VSS
 
 # Driver gates as (kind, options) for the logic row
@@ -28,6 +35,13 @@ INVERTER = {"n_width": 0.42, "p_width": 0.84}
 SLOW_INVERTER = {"length": 2.0, "n_width": 0.42, "p_width": 0.42}
 DELAY_INVERTER = {"length": 4.0, "n_width": 0.42, "p_width": 0.42}
 NAND = {}
+
+# Local gates at the top: MID's hold switch follows NOT GF, the dummy NOT PH2 and the narrow switch PH2 again
+TOP_GATES = [
+    ("inv", {"A": "GF", "Y": "GFB"}, INVERTER),
+    ("inv", {"A": "DB", "Y": "DG"}, INVERTER),
+    ("inv", {"A": "PH2", "Y": "DB"}, INVERTER),
+]
 
 # Floorplan in nm
 SLOT_X = 3500            # left edge of unit 0's driver
@@ -47,13 +61,18 @@ SOURCE_RISER = 800       # met2 from a source bar to its rail
 BOTTOM_RISER = 800       # met4 from a drain via stack to the unit's bar
 PHASE_X = (209000, 210000)   # PH1 and PH2 risers, clear of the array's met3 by capm.11
 PHASE_STEP = 1000        # PH2's run above PH1's
-TOP_X = 185000           # boost switch's diffusion, right of the VTOP bar
+TOP_X = 171875           # leftmost top-plate switch's diffusion, under the VTOP bar
+TOP_DIFF_Y = 146395      # bottom of every top-plate switch's diffusion
 TOP_GAP = 1600           # between the top-plate switches, for the VTOP via stack
-TOP_SPACE = 800          # between the taps of the two VX switches, for psdm.1
+TOP_SPACE = 800          # between the taps of two top-plate switches, for psdm.1
+VCMI_Y = 144000          # met3 from the hold switch to the reset switch's VCMI bar, below the terminal bars
+RUN_STEP = 600           # between the met3 runs of the local gates' outputs
+GATES_GAP = 3500         # local gate row's right gate to the leftmost top-plate switch's diffusion
+VDD_RISER = (208400, 210000)   # VDD on met5 up the right edge, m5.2 clear of the array's met5
+VDD_RUN = 149200         # bottom of VDD's met5 run at the top, m5.2 clear of the VTOP bar
 BOOST_X = 185500         # one-shot row, right of the last switch cell
 BOOST_RISER = 208000     # GF on met4 from the one-shot row to the boost switch
 CAP_X = 186000           # delay capacitor above the one-shot row
-TOP_STACK_Y = 145500     # VTOP via stack inside the VTOP bar's height
 RING_WIDTH = 0.6
 LANDING = (370, 280)     # met2 under a via2 on a row track
 STUB_HALF = 200          # half width of a met1 tie
@@ -311,44 +330,123 @@ def dac1(layout):
         exit_via(shapes, x, track_y(f"SEL{unit}"))
         pins[f"SEL{unit}"] = ("met3", riser(shapes, "met3", x, row_y - SEL_DROP - 300, track_y(f"SEL{unit}"), pad(3)[0]))
 
-    # Top-plate switches: boost and dump to VX on the left, reset to VCMI on the right, VTOP's stack between
-    boost_switch = mos.draw(layout, "nfet", *BOOST_SWITCH, name="dac1_boost_switch")
-    dump_switch = mos.draw(layout, "nfet", *DUMP_SWITCH, name="dac1_dump_switch")
-    reset_switch = mos.draw(layout, "nfet", *RESET_SWITCH, name="dac1_reset_switch")
-    stack_y = TOP_STACK_Y
+    # Top-plate switches, left to right: the dummy, the narrow VX switch, the T-switch's VX half, its hold switch,
+    # its VTOP half, VTOP's via stack and the reset switch. The first net of each device's contacts takes the
+    # upper terminal bar, so that neighbours share a net on one bar level: VX (X) and the halves' outer nets (A)
+    # above, MID (M) below. The narrow switch's VTOP (T) drops below to its own stack, the reset switch's VCMI (V)
+    # is below, and the hold switch's VCMI, above, reaches it on met3.
     taps = 2 * (mos.TAP_GAP + mos.TAP_WIDTH)
-    dump_x = TOP_X + boost_switch.diff.width() + taps + TOP_SPACE
-    reset_x = dump_x + dump_switch.diff.width() + taps + TOP_GAP
-    placed = {}
-    for net, device, x in (("boost", boost_switch, TOP_X), ("dump", dump_switch, dump_x), ("reset", reset_switch, reset_x)):
-        trans = db.Trans(x, stack_y - device.pins["D"][1].center().y)
+    half_nets = ["A" if index % 2 == 0 else "M" for index in range(BOOST_SWITCH[2] + 1)]
+    half = mos.draw(layout, "nfet", *BOOST_SWITCH, contacts=half_nets, name="dac1_boost_half")
+    top_devices = [
+        ("dummy", mos.draw(layout, "nfet", *DUMMY_SWITCH, contacts=["X", "X"], name="dac1_dummy_switch")),
+        ("dump", mos.draw(layout, "nfet", *DUMP_SWITCH, contacts=["X", "T"], name="dac1_dump_switch")),
+        ("vx_half", half),
+        ("hold", mos.draw(layout, "nfet", *HOLD_SWITCH, contacts=["V", "M"], name="dac1_hold_switch")),
+        ("vtop_half", half),
+        ("reset", mos.draw(layout, "nfet", *RESET_SWITCH, contacts=["A", "V", "A", "V"], name="dac1_reset_switch")),
+    ]
+    placed, x = {}, TOP_X
+    for key, device in top_devices:
+        trans = db.Trans(x, TOP_DIFF_Y)
         cell.insert(db.CellInstArray(device.cell.cell_index(), trans))
-        placed[net] = {pin: metal_box.transformed(trans) for pin, (_, metal_box) in device.pins.items()}
-    boost, dump, reset = placed["boost"], placed["dump"], placed["reset"]
-    for pin, metal in (("S", "met2"), ("D", "met2"), ("B", "met1")):
-        box(shapes, metal, boost[pin].right - 100, boost[pin].bottom, dump[pin].left + 100, boost[pin].top)
-    box(shapes, "met2", dump["D"].right - 100, dump["D"].bottom, reset["D"].left + 100, dump["D"].top)
-    box(shapes, "met1", dump["B"].right - 100, dump["B"].bottom, reset["B"].left + 100, dump["B"].top)
-    top_x = snap((dump["B"].right + reset["B"].left) // 2)
-    stack(shapes, top_x, stack_y, 2, 5, columns=3)
+        placed[key] = {pin: metal_box.transformed(trans) for pin, (_, metal_box) in device.pins.items()}
+        placed[key]["diff"] = device.diff.transformed(trans)
+        x += device.diff.width() + taps + TOP_SPACE + (TOP_GAP if key == "vtop_half" else 0)
+    dummy, dump, vx_half, hold = placed["dummy"], placed["dump"], placed["vx_half"], placed["hold"]
+    vtop_half, reset = placed["vtop_half"], placed["reset"]
+    upper, lower = dump["X"], dump["T"]
+
+    # VX on the upper bars of the dummy, the narrow switch and the VX half, MID on the lower bars of both halves
+    vx_bar = box(shapes, "met2", dummy["X"].left, upper.bottom, vx_half["A"].right, upper.top)
+    box(shapes, "met2", vx_half["M"].right - 100, lower.bottom, vtop_half["M"].left + 100, lower.top)
+
+    # VTOP: the VTOP half and the reset switch on the upper bars and a stack up to the VTOP bar between them, and the
+    # narrow switch on its lower bar, carried left to a stack between it and the dummy
+    top_x = snap((vtop_half["diff"].right + reset["diff"].left) // 2)
+    box(shapes, "met2", vtop_half["A"].right - 100, upper.bottom, reset["A"].left + 100, upper.top)
+    stack(shapes, top_x, snap(upper.center().y), 2, 5, columns=3)
+    dump_stack_x = snap((dummy["diff"].right + dump["diff"].left) // 2)
+    box(shapes, "met2", dump_stack_x, lower.bottom, dump["T"].right, lower.top)
+    stack(shapes, dump_stack_x, snap(lower.center().y), 2, 5)
     vtop = array.pins["VTOP"][1]
     box(shapes, "met5", vtop.right - 1000, vtop.bottom, top_x + pad(5, 3)[0] // 2, vtop.top)
-    pins["VX"] = ("met2", db.Box(boost["S"].left, boost["S"].bottom, dump["S"].right, dump["S"].top))
-    pins["VCMI"] = ("met2", reset["S"])
 
-    # Phases from the row up the right side to the top-plate switch gates
-    top_gate_y = snap(max(reset["G"].center().y, dump["G"].center().y))
-    for index, (net, target) in enumerate((("PH1", reset), ("PH2", dump))):
+    # VCMI from the hold switch's upper bar down on met3, below every bar, and up to the reset switch's lower bar
+    hold_x = snap(hold["V"].center().x)
+    reset_v_x = snap(reset["V"].right - 500)
+    width = pad(3)[0]
+    exit_via(shapes, hold_x, snap(upper.center().y))
+    exit_via(shapes, reset_v_x, snap(lower.center().y))
+    riser(shapes, "met3", hold_x, VCMI_Y - width // 2, snap(upper.center().y), width)
+    box(shapes, "met3", hold_x - width // 2, VCMI_Y - width // 2, reset_v_x + width // 2, VCMI_Y + width // 2)
+    riser(shapes, "met3", reset_v_x, VCMI_Y - width // 2, snap(lower.center().y), width)
+
+    # Bodies joined; the dummy's single terminal bar leaves its body bar one level higher
+    body = vtop_half["B"]
+    box(shapes, "met1", dummy["B"].right - 100, body.bottom, dump["B"].left + 100, dummy["B"].top)
+    box(shapes, "met1", dump["B"].right - 100, body.bottom, reset["B"].left + 100, body.top)
+    pins["VX"] = ("met2", vx_bar)
+    pins["VCMI"] = ("met2", reset["V"])
+
+    # Local gates left of the switches, on their own VSS rail and a VDD rail fed from the right edge on met5
+    width = logic.draw(db.Layout(), "measure", TOP_GATES).width
+    gates_x = TOP_X - GATES_GAP - width
+    gates_y = VDD_RUN + 800 - logic.HEIGHT
+    gf_x, ph2_x, vdd_x = gates_x - 1300, gates_x - 2300, gates_x - 4000
+    out_x = {"GFB": width + 800, "DG": width + 1600, "DB": width + 2400}
+    gate_exits = {"GF": [gf_x - gates_x], "PH2": [ph2_x - gates_x], **{net: [x] for net, x in out_x.items()}}
+    gates_row = logic.draw(layout, "dac1_top_gates", TOP_GATES, exits=gate_exits)
+    cell.insert(db.CellInstArray(gates_row.cell.cell_index(), db.Trans(gates_x, gates_y)))
+
+    def gate_track_y(net):
+        return gates_y + gates_row.tracks[net].center().y
+
+    # Local gate outputs up on met3 to their runs, and over to their switches' gates: the leftmost exit runs
+    # highest and reaches the farthest gate, so that no run crosses another's riser
+    top_gate_y = snap(reset["G"].center().y)
+    outputs = (("GFB", hold, 2), ("DG", dump, 1), ("DB", dummy, 0))
+    for net, target, level in outputs:
+        x = gates_x + out_x[net]
+        run_y = VDD_RUN + 600 + level * RUN_STEP
+        gate_x, gate_y = snap(target["G"].center().x), snap(target["G"].center().y)
+        exit_via(shapes, x, gate_track_y(net))
+        riser(shapes, "met3", x, gate_track_y(net), run_y + 150, 300)
+        box(shapes, "met3", x - 150, run_y - 150, gate_x + 150, run_y + 150)
+        riser(shapes, "met3", gate_x, gate_y, run_y + 150, 300)
+        stack(shapes, gate_x, gate_y, 1, 3)
+
+    # The local rails: VSS down to the switches' body bars, VDD left to its stack from the met5 run
+    rail_half = logic.RAIL // 2
+    gates_right = gates_x + width + logic.GATE_SPACE // 2
+    box(shapes, "met1", gates_right - 200, body.bottom, gates_right + 300, gates_y + rail_half)
+    box(shapes, "met1", gates_right - 200, body.bottom, dummy["B"].left + 100, dummy["B"].top)
+    vdd_y = gates_y + logic.HEIGHT
+    box(shapes, "met1", vdd_x - 300, vdd_y - rail_half, gates_x, vdd_y + rail_half)
+    stack(shapes, vdd_x, vdd_y, 1, 5)
+    box(shapes, "met5", vdd_x - pad(5)[0] // 2, VDD_RUN, VDD_RISER[1], VDD_RUN + 1600)
+
+    # The T-switch's gates on GF's met4 run, which goes on to the local gates' GF input
+    for half in (vx_half, vtop_half):
+        stack(shapes, snap(half["G"].center().x), snap(half["G"].center().y), 1, 4)
+    exit_via(shapes, gf_x, gate_track_y("GF"))
+    riser(shapes, "met3", gf_x, gate_track_y("GF"), top_gate_y, pad(3)[0])
+    stack(shapes, gf_x, top_gate_y, 3, 4)
+
+    # PH1 from its riser over to the reset switch's gate, PH2 over to the local gates' input
+    for index, (net, target_x, target_y) in enumerate((("PH1", snap(reset["G"].center().x), top_gate_y),
+                                                       ("PH2", ph2_x, gate_track_y("PH2")))):
         x = PHASE_X[index]
         run_y = top_gate_y + index * PHASE_STEP
-        gate_y = snap(target["G"].center().y)
         width = pad(3)[0]
         exit_via(shapes, x, track_y(net))
         pins[net] = ("met3", riser(shapes, "met3", x, track_y(net), run_y + width // 2, width))
-        target_x = snap(target["G"].center().x)
         box(shapes, "met3", target_x - width // 2, run_y - width // 2, x + width // 2, run_y + width // 2)
-        riser(shapes, "met3", target_x, gate_y - width // 2, run_y + width // 2, width)
-        stack(shapes, target_x, gate_y, 1, 3)
+        riser(shapes, "met3", target_x, target_y - width // 2, run_y + width // 2, width)
+        if net == "PH1":
+            stack(shapes, target_x, target_y, 1, 3)
+        else:
+            exit_via(shapes, target_x, target_y)
 
     # One-shot row above the driver row's right end, mirrored so that the two share the VDD rail
     cap = mos.draw(layout, "nfet", *DELAY_CAP, 1, contacts=["S", "S"], name="dac1_delay_cap")
@@ -361,16 +459,21 @@ def dac1(layout):
     def shot_track_y(net):
         return shot_y - shot.tracks[net].center().y
 
-    # PH2 from its riser, and GF up the right side on met4 to the boost switch's gate
+    # PH2 from its riser, and GF up the right side on met4 and left over the T-switch's gates to the local gates
     exit_via(shapes, PHASE_X[1], shot_track_y("PH2"))
     exit_via(shapes, BOOST_RISER, shot_track_y("GF"))
     stack(shapes, BOOST_RISER, shot_track_y("GF"), 3, 4)
-    boost_gate_x, boost_gate_y = snap(boost["G"].center().x), snap(boost["G"].center().y)
     width = GF_WIDTH
-    riser(shapes, "met4", BOOST_RISER, shot_track_y("GF"), boost_gate_y + width // 2, width)
-    box(shapes, "met4", boost_gate_x - width // 2, boost_gate_y - width // 2, BOOST_RISER + width // 2,
-        boost_gate_y + width // 2)
-    stack(shapes, boost_gate_x, boost_gate_y, 1, 4)
+    riser(shapes, "met4", BOOST_RISER, shot_track_y("GF"), top_gate_y + width // 2, width)
+    box(shapes, "met4", gf_x - width // 2, top_gate_y - width // 2, BOOST_RISER + width // 2, top_gate_y + width // 2)
+
+    # VDD from the driver row's rail up the right edge on met5, clear of the phase and GF risers below it
+    vdd_rail = row_y + logic.HEIGHT
+    vdd_bottom_x = VDD_RISER[0] - 5000
+    box(shapes, "met1", SLOT_X + row.width, vdd_rail - logic.RAIL // 2, vdd_bottom_x + 300, vdd_rail + logic.RAIL // 2)
+    stack(shapes, vdd_bottom_x, vdd_rail, 1, 5)
+    box(shapes, "met5", vdd_bottom_x - pad(5)[0] // 2, vdd_rail - 800, VDD_RISER[1], vdd_rail + 800)
+    box(shapes, "met5", VDD_RISER[0], vdd_rail - 800, VDD_RISER[1], VDD_RUN + 1600)
 
     # Delay capacitor above the one-shot row, its body bar bridged down to the row's VSS rail and its source bar
     # tied down to that bar between the two contact columns
