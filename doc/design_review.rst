@@ -319,13 +319,22 @@ part, and its row stays in ``signoff/pending`` until it runs.
        steps of 66 fC to 118 fC failed at every corner.
      - medium
      - The bench now takes the band as the row words it and prints the
-       reading about the end of PH2 beside it as ``ph2_settle_ns``. No
-       drawing that meets the row as worded has been found yet (DAC1
-       datasheet, Settling).
-     - CI: the ``settling`` row, listed in ``signoff/pending`` with its
-       figures and the three drawings tried. ``tests/test_benches.py`` runs
+       reading about the end of PH2 beside it as ``ph2_settle_ns``. The
+       top-plate switches were redrawn. The wide VX switch is a T-switch
+       whose middle node is held at VCMI while it is off, and a dummy on
+       VX, driven by the complement of the narrow switch's locally buffered
+       gate, takes back the narrow switch's charge (DAC1 datasheet,
+       Settling). The step is at most 0.10 fC and the PH1 excursion at
+       most 0.87 fC on both netlists.
+     - CI: the ``settling`` row of ``signoff/dac1.toml`` and the
+       ``settling_rc`` row of ``signoff/dac1_rc.toml`` at every corner, met
+       at worst with 115.35 ns and 135.95 ns, and the planted faults
+       ``dummy_in_phase`` and ``hold_on_gf``. ``tests/test_benches.py`` runs
        the bench on a stand-in whose VX switch couples 0.99 fC and 1.35 fC
-       into VX as it opens, against a band of 1.2 fC.
+       into VX as it opens, against a band of 1.2 fC, and checks
+       ``ph1_excursion_fc`` against a coupled dip in both signs.
+       ``tests/test_switch_charge.py`` compares the step and the wiring part
+       of the PH1 excursion with hand estimates.
    * - 23
      - With the first drawing's 16-finger VCMI switch, the charge that it
        leaves on VTOP at the end of PH1 gave every period −38 fC to −45 fC
@@ -363,8 +372,24 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - By hand: runs on copies of the sign-off decks, in the DAC1 datasheet,
        Limits of use. Not in CI.
 
+   * - 26
+     - With the T-switch and the local gates of the settling redraw, the
+       ``units`` deck under ngspice's default charge tolerance of 10 fC read
+       units 0 and 11 and code 1 about 13 fC high at tt, so the unit ratio
+       read 0.564 % and the code linearity 855 ppm, against 0.0139 % and
+       0.87 ppm at reltol 1e-5.
+     - high
+     - The ``units`` and ``dwa`` decks set ``chgtol=1e-16``, which reads
+       0.0146 % and 2.84 ppm at tt, and 8.91 ppm at ff_cold against 4.52 ppm
+       at reltol 1e-5. Every tighter setting tried at tt took 124 s to
+       176 s against its 88 s.
+     - By hand: the solver table of the DAC1 datasheet, Charge measurement,
+       at tt and ff_cold only. CI: the unit ratio and code linearity rows at
+       every corner and in 30 samples, under the deck's settings.
+
 Cases 11 and 12 come from the second review, cases 13 to 19 from the
 review of the drawn array, cases 20 and 21 from the review of the DAC1
-benches, and cases 22 to 25 from an independent review of the change that
-fixed case 20. Cases 11, 12 and 16 could not be simulated yet, because the
-parts they concern are not built.
+benches, cases 22 to 25 from an independent review of the change that
+fixed case 20, and case 26 from the redraw that fixed case 22. Cases 11,
+12 and 16 could not be simulated yet, because the parts they concern are
+not built.

@@ -67,7 +67,7 @@ def main(folder):
     picture(layout, block.cell, (1, -36, 37, -16), Path(folder) / "dac1_switches.png")
 
     # Top-plate switches and their local gates at the top right
-    picture(layout, block.cell, (160, 142.5, 200, 154.5), Path(folder) / "dac1_top_switches.png")
+    picture(layout, block.cell, (158, 140, 200, 156), Path(folder) / "dac1_top_switches.png")
     return 0
 
 

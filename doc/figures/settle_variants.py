@@ -6,7 +6,7 @@ each with one edit, for the hand checks and the planted timing faults of the DAC
     signoff sim signoff/dac1.toml settle --corner tt,ff_hot
     python3 doc/figures/settle_variants.py build/signoff/dac1.sim.settle/spec/settle/ff_hot build/variants
 
-and it prints step_fc, ph1_excursion_fc and settle_ns of every variant. The tool's start-up file, which sets
+and it prints the period charge, step_fc, ph1_excursion_fc, settle_ns and vtop_min_v of every variant. The tool's start-up file, which sets
 ngbehavior=hsa, is copied from the run's spice folder.
 """
 
@@ -16,7 +16,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-FIGURES = ("step_fc", "ph1_excursion_fc", "settle_ns", "vtop_min_v")
+FIGURES = ("period_charge_fc", "step_fc", "ph1_excursion_fc", "settle_ns", "vtop_min_v")
 
 
 def comment(pattern):

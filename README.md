@@ -22,7 +22,7 @@ The first release builds the feedback path of the 2+1 incremental ADC of "A 2+1 
 | `mbale.checks.dwa` | level error and usage spread of a DWA sequence, as the post script of the `dwa` bench | built |
 | `mbale.checks.matching` | the layout matching check of every capacitor array read from the GDS (full grid of identical halves, dummy ring, unit centroids within 0.1 µm, no wire of another net under VTOP) and of a block's guard ring, as `make check-layout` | built; passes on `dac1_array` and `dac1`; see the guide "Layout matching check" |
 | `dac1_array` | 12 units of two 22.25 µm half-units each (1.771 pF at low capacitors) in a 6 × 4 core inside a dummy ring | DRC, LVS and extraction clean; see the datasheet "DAC1 capacitor array" |
-| `dac1` | the array, 12 switch cells in unit order, the phase generator, a wide and a narrow switch from VTOP to VX with the one-shot that times the wide one, the VCMI switch and a p-tap guard ring, in 0.0399 mm² | DRC, LVS and extraction clean; unit ratio and code linearity rows met at every corner and in 30 samples, and the VTOP row at every corner; the DWA rows met at every corner with the pointer logic co-simulated; the settling row is met about the end of PH2 but not at ff_cold and ff_hot as it is worded, and the INL rows are open; see the datasheet "DAC1" |
+| `dac1` | the array, 12 switch cells in unit order, the phase generator, a wide T-switch and a narrow switch with its dummy from VTOP to VX, the one-shot that times the wide one, the VCMI switch, their local gates and a p-tap guard ring, in 0.0399 mm² | DRC, LVS and extraction clean; unit ratio and code linearity rows met at every corner and in 30 samples, and the settling and VTOP rows at every corner, the settling row also on the netlist with wire resistance; the DWA rows met at every corner with the pointer logic co-simulated; the INL rows are open; see the datasheet "DAC1" |
 
 DAC2, the threshold ladder, matched pairs, mirrors, resistor strings and the behavioural loop are not built yet. `signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
 

@@ -1,8 +1,8 @@
 # DAC1
 
-`dac1` is the whole 13-level feedback DAC: the capacitor array of "DAC1 capacitor array", one bottom-plate switch cell per unit in a row below it, the phase generator that delays the switches' turn-on, two switches from the common top plate VTOP to VX, the one-shot that times the wider of them, the switch from VTOP to VCMI and a p-tap guard ring around everything. Every transistor is drawn by `mbale.devices.mos`, and the logic gates by `mbale.primitives.logic`. The schematic `schematic/dac1.spice` is written by hand.
+`dac1` is the whole 13-level feedback DAC: the capacitor array of "DAC1 capacitor array", one bottom-plate switch cell per unit in a row below it, the phase generator that delays the switches' turn-on, the switches from the common top plate VTOP to VX and to VCMI with their local gates, the one-shot that times the wide VX switch and a p-tap guard ring around everything. Every transistor is drawn by `mbale.devices.mos`, and the logic gates by `mbale.primitives.logic`. The schematic `schematic/dac1.spice` is written by hand.
 
-During PH1 every bottom plate is held at VREFN and VTOP is reset to VCMI. During PH2 the bottom plate of unit k moves to VREFP when SEL[k] is asserted and stays at VREFN otherwise, while VTOP is connected to VX. Each bottom-plate switch turns on a short delay after its phase rises and turns off as soon as its phase falls, so a plate moves only while VTOP is held, and the two switches of one unit are never on together. VTOP reaches VX through a 40 µm switch for the first 20 ns to 56 ns of PH2 and through a 2.5 µm switch for all of PH2, so that only the narrow switch opens while the plates hold the code (see Code linearity).
+During PH1 every bottom plate is held at VREFN and VTOP is reset to VCMI. During PH2 the bottom plate of unit k moves to VREFP when SEL[k] is asserted and stays at VREFN otherwise, while VTOP is connected to VX. Each bottom-plate switch turns on a short delay after its phase rises and turns off as soon as its phase falls, so a plate moves only while VTOP is held, and the two switches of one unit are never on together. VTOP reaches VX through a T-switch of two 40 µm halves for the first 20 ns to 56 ns of PH2 and through a 2.5 µm switch, MDUMP, for all of PH2, so that only the narrow switch opens while the plates hold the code (see Code linearity). A dummy beside MDUMP takes back the charge that MDUMP leaves in VX as it opens, and the middle node of the T-switch is held at VCMI while the T-switch is off, so that VTOP's dip in PH1 does not reach VX (see Settling).
 
 You build it with `make gds`, which calls `mbale.blocks.dac1.dac1`. The cell is 210.05 µm by 190.18 µm, or 39946 µm² (the `dac1.area_um2` figure of `signoff run signoff/dac1.toml`), within the 0.04 mm² budget of the plan by 54 µm².
 
@@ -12,49 +12,47 @@ You build it with `make gds`, which calls `mbale.blocks.dac1.dac1`. The cell is 
 
 | Port | Layer | Place | Function |
 |---|---|---|---|
-| VX | met2 | source bars of the two VX switches, top right | summing node of the first integrator |
-| VCMI | met2 | source bar of the VCMI switch, top right | top-plate reset level, 0.4 V |
+| VX | met2 | upper terminal bar of the dummy, MDUMP and the T-switch's VX half, top right | summing node of the first integrator |
+| VCMI | met2 | lower terminal bar of MRESET, top right | top-plate reset level, 0.4 V |
 | VREFP | met3 | upper rail below the array | reference, 1.3 V |
 | VREFN | met3 | lower rail below the array | reference, 0.3 V |
 | SEL0 to SEL11 | met3 | below the driver row, one per unit in unit order | unit selection from the DWA pointer (see Element selection), steady from before PH2 rises until PH2 falls |
 | PH1, PH2 | met3 | risers at the right edge | non-overlapping clocks, active high, 2.5 MHz or slower, PH2 high for at least 150 ns and low for at least 30 ns (see Limits of use) |
-| VDD | met1 | upper rail of the driver row | 1.8 V supply of the drivers, the one-shot and the n-well |
+| VDD | met1 | upper rail of the driver row, carried up the right edge on met5 to the local gates at the top | 1.8 V supply of the drivers, the one-shot, the local gates and the n-wells |
 | VSS | met1 | lower rail of the driver row, joined to the guard ring | ground, substrate and dummy plates |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dac1.toml` on the layout described here, in the two-core CI run of Sign-off, except the lines with wire resistance, which come from `signoff sim signoff/dac1_rc.toml settle` (not run in CI). The run ended OPEN: the settling row is not met at ff_cold and ff_hot (see Settling), and the INL rows are not built yet. The rows are judged on the netlist that Magic extracts from `dac1` with capacitance only. The mismatch column is the worst of 30 fixed-seed samples at tt.
+Every figure below comes from the two-core CI run of Sign-off on the layout described here: `signoff run signoff/dac1.toml` for every row but one, and `signoff run signoff/dac1_rc.toml` for the settling row on the netlist with wire resistance (`settling_rc`). The `dac1` run ended OPEN only because the INL rows are not built yet. Its rows are judged on the netlist that Magic extracts from `dac1` with capacitance only. The mismatch column is the worst of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | 30 samples, worst |
 |---|---|---|---|---|---|---|---|
-| `unit_ratio_error` (%) | ≤ 0.2 | 0.0143 | 0.0128 | 0.0128 | 0.0163 | 0.0161 | |
-| `unit_ratio_error_mc` (%) | ≤ 0.2 | | | | | | 0.0516 (sample 11) |
-| `code_linearity` (ppm) | ≤ 15 | 0.98 | 1.33 | 0.68 | 2.83 | 2.19 | |
-| `code_linearity_mc` (ppm) | ≤ 15 | | | | | | 1.76 (sample 20) |
-| `settling` (ns), capacitance only, as judged | ≤ 200 | 50.00 | 140.95 | 62.35 | 599.1 | 613.4 | |
-| the same with wire resistance, not judged | | 614.05 | 615.1 | 98.00 | 613.15 | 614.95 | |
-| `ph2_settle_ns`, band about the end of PH2, capacitance only (ns) | | 59.55 | 109.95 | 72.35 | 67.80 | 28.40 | |
-| the same with wire resistance (ns) | | 86.00 | 110.95 | 109.35 | 84.15 | 64.25 | |
-| `dwa_level_error` (unit charges) | ≤ 0.1 | 0.0432 | 0.0363 | 0.0342 | 0.0492 | 0.0576 | |
+| `unit_ratio_error` (%) | ≤ 0.2 | 0.0146 | 0.0128 | 0.0125 | 0.0158 | 0.0155 | |
+| `unit_ratio_error_mc` (%) | ≤ 0.2 | | | | | | 0.0475 (sample 28) |
+| `code_linearity` (ppm) | ≤ 15 | 2.84 | 1.92 | 4.27 | 8.91 | 2.81 | |
+| `code_linearity_mc` (ppm) | ≤ 15 | | | | | | 6.17 (sample 23) |
+| `settling` (ns), capacitance only | ≤ 200 | 73.95 | 115.35 | 102.50 | 69.80 | 50.85 | |
+| `settling_rc` (ns), wire resistance | ≤ 200 | 102.00 | 68.55 | 135.95 | 88.15 | 81.80 | |
+| `dwa_level_error` (unit charges) | ≤ 0.1 | 0.0068 | 0.0044 | 0.0042 | 0.0112 | 0.0335 | |
 | `dwa_usage_spread` (selections) | ≤ 1 | 1 | 1 | 1 | 1 | 1 | |
 | `vtop_min` (V) | ≥ −0.2 | 0.120 | 0.086 | 0.181 | 0.172 | 0.018 | |
 | `unit_coupling` (fF) | ±1.0 | −0.297 | | | | | |
 
-The 30 samples spread from 0.0190 % to 0.0516 % in unit ratio and from 0.74 ppm to 1.76 ppm in code linearity. The settling row is listed in `signoff/pending`. The coupling row is one figure for every corner, because extracted metal coupling does not move with the corner. `code_linearity` and `code_linearity_mc` are rows of the project's own. The DWA rows are judged on the pointer logic co-simulated with the extracted cell (see Element selection). The INL rows are listed in `signoff/pending`.
+The 30 samples spread from 0.0155 % to 0.0475 % in unit ratio and from 1.50 ppm to 6.17 ppm in code linearity. The coupling row is one figure for every corner, because extracted metal coupling does not move with the corner. `code_linearity`, `code_linearity_mc` and `settling_rc` are rows of the project's own, the last a copy of the settling row that `tests/test_configs.py` holds to the locked one. The DWA rows are judged on the pointer logic co-simulated with the extracted cell (see Element selection). The INL rows are listed in `signoff/pending`. The figures of the `settle` bench that no row judges are given under Settling.
 
 The `units` bench and its post script also print these figures, which no row judges.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| `unit_mean_fc`, mean unit charge, code-0 charge included (fC) | 2086.32 | 2336.64 | 2337.08 | 1850.34 | 1848.94 |
-| `plate_error_uv`, worst selected plate from VREFP at the end of PH2 (µV) | 0.007 | 0.912 | 0.109 | 0.007 | 0.019 |
-| `offset_fc`, charge of code 0 (fC) | −8.20 | −7.69 | −7.27 | −8.30 | −9.70 |
-| `model_error_pct`, worst unit against its model (%) | 0.0005 | −0.0008 | −0.0001 | 0.0011 | 0.0011 |
-| `code_deviation_fc`, widest code from the sum of its units (fC) | −0.125 | 0.161 | −0.033 | −0.259 | −0.246 |
-| `ph2_code_deviation_fc`, the same at the end of PH2 (fC) | −0.018 | 0.159 | −0.012 | −0.030 | 0.013 |
-| `code_endpoint_ppm`, code charges against their own end-point line (ppm) | 22.1 | 20.1 | 19.6 | 22.6 | 23.1 |
+| `unit_mean_fc`, mean unit charge, code-0 charge included (fC) | 2093.22 | 2343.42 | 2345.22 | 1856.74 | 1852.97 |
+| `plate_error_uv`, worst selected plate from VREFP at the end of PH2 (µV) | 0.007 | 1.113 | 0.253 | 0.007 | 0.019 |
+| `offset_fc`, charge of code 0 (fC) | −1.29 | −0.93 | 0.81 | −1.85 | −5.65 |
+| `model_error_pct`, worst unit against its model (%) | 0.0022 | 0.0010 | 0.0039 | −0.0046 | −0.0026 |
+| `code_deviation_fc`, widest code from the sum of its units (fC) | 0.055 | −0.092 | −0.764 | 0.271 | 0.051 |
+| `ph2_code_deviation_fc`, the same at the end of PH2 (fC) | 0.151 | −0.089 | −0.685 | 0.377 | 0.182 |
+| `code_endpoint_ppm`, code charges against their own end-point line (ppm) | 21.7 | 19.9 | 20.0 | 19.5 | 23.2 |
 
-Over the 30 samples `code_deviation_fc` spreads from −0.170 fC to 0.212 fC and `code_endpoint_ppm` from 15.4 ppm to 79.8 ppm.
+Over the 30 samples `code_deviation_fc` spreads from −0.636 fC to 0.559 fC and `code_endpoint_ppm` from 13.0 ppm to 78.4 ppm.
 
 ## Code linearity
 
@@ -128,31 +126,33 @@ A capacitor on VTOP was not drawn. The 10 pF that the trace needed for 19 ppm wo
 
 ### The fix
 
-VX is held by two switches in parallel. MBOOST, 8 fingers of 5 µm, carries the large current while the plates move. A one-shot turns it on with PH2 and off when its delay node has charged, 20 ns to 56 ns later (on the extracted cell GF crossed 0.9 V falling 32.8 ns after the PH2 edge at tt, 55.9 ns at ss_hot, 48.9 ns at ss_cold, 19.7 ns at ff_cold and 27.5 ns at ff_hot, read on copies of the settle runs). The charge it leaves as it opens while the plates hold the code goes to VX and VTOP like any other, but MDUMP is still on, so the part on VTOP returns to VX over the next 130 ns or more and none of it depends on the code at the end of PH2. MDUMP, one finger of 2.5 µm with PH2 on its gate, stays on for all of PH2 and is the only switch that opens while the plates hold the code. Its charge is 1/32 of the first drawing's 80 µm switch.
+VX is held by two switches in parallel. MBOOST, 8 fingers of 5 µm, carries the large current while the plates move. A one-shot turns it on with PH2 and off when its delay node has charged, 20 ns to 56 ns later (on the extracted cell of edb79d9 GF crossed 0.9 V falling 32.8 ns after the PH2 edge at tt, 55.9 ns at ss_hot, 48.9 ns at ss_cold, 19.7 ns at ff_cold and 27.5 ns at ff_hot, read on copies of the settle runs). The charge it leaves as it opens while the plates hold the code goes to VX and VTOP like any other, but MDUMP is still on, so the part on VTOP returns to VX over the next 130 ns or more and none of it depends on the code at the end of PH2. MDUMP, one finger of 2.5 µm with PH2 on its gate, stays on for all of PH2 and is the only switch that opens while the plates hold the code. Its charge is 1/32 of the first drawing's 80 µm switch.
 
-The VCMI switch MRESET opens at the end of PH1, when every plate is at VREFN, so its charge does not depend on the code. The part of it that stays on VTOP reaches VX in the next PH2, and with the first drawing's 16 fingers it gave a code-0 charge of −38 fC to −45 fC a period. The first drawing's 80 µm VX switch had left about as much of the opposite sign, and the two nearly cancelled (+0.10 fC to +0.16 fC). That charge is an offset in the loop. But against a unit charge measured alone, which holds it too, it reads as a level error of 11 · 44.67 / 1813.97 = 0.27 unit at code 12 at ff_hot, above the 0.1 unit of the DWA level error row. MRESET is therefore drawn with 3 fingers of 5 µm, which leaves −7.3 fC to −9.7 fC (0.058 unit at code 12 at ff_hot read the same way). It still holds VTOP above 0.018 V while the 12 plates return at ff_hot, against the −0.2 V of the `vtop_min` row.
+The VCMI switch MRESET opens at the end of PH1, when every plate is at VREFN, so its charge does not depend on the code. The part of it that stays on VTOP reaches VX in the next PH2, and with the first drawing's 16 fingers it gave a code-0 charge of −38 fC to −45 fC a period. The first drawing's 80 µm VX switch had left about as much of the opposite sign, and the two nearly cancelled (+0.10 fC to +0.16 fC). That charge is an offset in the loop. But against a unit charge measured alone, which holds it too, it reads as a level error of 11 · 44.67 / 1813.97 = 0.27 unit at code 12 at ff_hot, above the 0.1 unit of the DWA level error row. MRESET is therefore drawn with 3 fingers of 5 µm, which left −7.3 fC to −9.7 fC in the drawing before the settling redraw (0.058 unit at code 12 at ff_hot read the same way). It still holds VTOP above 0.018 V while the 12 plates return at ff_hot, against the −0.2 V of the `vtop_min` row.
 
-With 1 mΩ references the drawn cell reads 4.81 ppm at tt (`signoff sim signoff/dac1.toml units --corner tt --samples 0 --at rref=1m`), against 0.98 ppm with the specified 100 Ω. All of the excess sits at code 12, whose charge up to the end of PH2 is within 0.10 ppm of its units' sum, so it arises after PH2, while the 12 plates return faster than they do through 100 Ω. It was not traced further, and it is within the row's limit.
+The settling redraw (see Settling) keeps this scheme. MBOOST became a T-switch of two such 8-finger halves in series with a hold switch on their middle node, and MDUMP takes DG, a local buffered copy of PH2, with a 1.4 µm dummy on VX beside it. The dummy's charge is taken at PH2's rise and returned at its fall, so it cancels within every period and does not depend on the code. The code-0 charge fell from −7.3 fC to −9.7 fC to the figures of `offset_fc` under Results.
+
+With 1 mΩ references the drawn cell reads 1.505 ppm at tt (`signoff sim signoff/dac1.toml units --corner tt --samples 0 --at rref=1m`), against 2.84 ppm with the specified 100 Ω under the same settings. The drawing before read 4.81 ppm with 1 mΩ, all of the excess at code 12, and that excess is gone.
 
 The code charges at tt are these, from the sign-off run.
 
 | Code | Charge (fC) | Deviation from its units (fC) | `code_linearity` (ppm) | `code_endpoint_ppm` (ppm) |
 |---|---|---|---|---|
-| 0 | −8.202 | 0.0000 | 0.00 | 0.00 |
-| 1 | 2086.023 | −0.0010 | 0.37 | −11.44 |
-| 2 | 4180.566 | −0.0057 | 0.60 | −10.26 |
-| 3 | 6275.137 | −0.0122 | 0.75 | −7.92 |
-| 4 | 8369.707 | −0.0200 | 0.86 | −5.64 |
-| 5 | 10464.245 | −0.0286 | 0.93 | −4.62 |
-| 6 | 12558.461 | −0.0380 | 0.97 | −16.41 |
-| 7 | 14652.832 | −0.0630 | 0.39 | −22.05 |
-| 8 | 16747.501 | −0.0584 | 0.98 | −15.81 |
-| 9 | 18842.217 | −0.0697 | 0.95 | −7.73 |
-| 10 | 20936.931 | −0.0827 | 0.84 | 0.29 |
-| 11 | 23031.579 | −0.0988 | 0.62 | 5.69 |
-| 12 | 25125.949 | −0.1247 | 0.00 | 0.00 |
+| 0 | −1.290 | 0.0000 | 0.00 | 0.00 |
+| 1 | 2092.931 | 0.0165 | 0.72 | −11.42 |
+| 2 | 4187.437 | −0.0045 | −0.05 | −11.48 |
+| 3 | 6282.010 | −0.0108 | −0.23 | −8.89 |
+| 4 | 8376.587 | 0.0134 | 0.80 | −6.15 |
+| 5 | 10471.126 | 0.0096 | 0.71 | −4.92 |
+| 6 | 12565.333 | −0.0221 | −0.49 | −16.91 |
+| 7 | 14659.721 | −0.0285 | −0.67 | −21.68 |
+| 8 | 16754.364 | −0.0114 | 0.07 | −16.32 |
+| 9 | 18849.084 | 0.0235 | 1.52 | −7.89 |
+| 10 | 20943.806 | 0.0548 | 2.84 | 0.62 |
+| 11 | 23038.442 | 0.0477 | 2.62 | 5.72 |
+| 12 | 25132.807 | −0.0198 | 0.00 | 0.00 |
 
-The end-point column follows the systematic differences of the 12 units, which span 2094.23 fC to 2094.73 fC at tt, and not the code.
+The end-point column follows the systematic differences of the 12 units, which span 2094.21 fC to 2094.69 fC at tt without the code-0 charge, and not the code.
 
 ### Limits of use
 
@@ -170,7 +170,7 @@ These runs were made on the drawing with the 16-finger VCMI switch, which change
 
 The `units` bench runs one transient of the extracted `dac1` at 2.5 MHz. It selects one unit in each of 12 periods, then codes 0 to 12 in 13 more, with units 0 to n − 1 making code n. A period is PH2 followed by PH1, and SEL changes in the middle of the PH1 before its PH2. VX is held at VCMI by an ideal source, and an F element copies that source's current into a linear 10 pF meter capacitor. The charge of a period is the rise of the meter's voltage from the end of one PH1 to the end of the next, each read as the mean over 2 ns with vector masks. Charge that leaves VX while the plates of a code return is therefore counted against that code. The bench writes the 12 unit charges and the 13 code charges to `units.txt` and `codes.txt` in its run folder, for the behavioural loop, and the same charges up to the end of PH2 to `ph2_units.txt` and `ph2_codes.txt`. The deck's reference resistance is the parameter `rref`, 100 Ω unless `--at rref=...` gives another.
 
-`ratio_error_pct` is the worst |Q_k / mean(Q) − 1| of the 12 unit charges as read, each including the charge that the top-plate switches leave in every period (the code-0 charge, about −8 fC). The post script `mbale.checks.unit_model` takes the code-0 charge out of each unit, compares it with 2·Ca·(w + dw)(l + dw) of its two MIMs at the run's capacitor corner plus its extracted capacitance to VTOP and to VX, and prints the worst distance. At tt the model of unit 0 is 2094.216 fF and the bench reads 2094.226 fC, 4.8 ppm more, and every unit lies 4.5 ppm to 4.8 ppm above its model. The first drawing's units lay 0.055 % above theirs, a charge that its 80 µm VX switch added in every period.
+`ratio_error_pct` is the worst |Q_k / mean(Q) − 1| of the 12 unit charges as read, each including the charge that the top-plate switches leave in every period (the code-0 charge, −5.65 fC to 0.81 fC over the corners). The post script `mbale.checks.unit_model` takes the code-0 charge out of each unit, compares it with 2·Ca·(w + dw)(l + dw) of its two MIMs at the run's capacitor corner plus its extracted capacitance to VTOP and to VX, and prints the worst distance. At tt the model of unit 0 is 2094.216 fF and the bench reads 2094.205 fC, 5.5 ppm less, and the units lie −15.5 ppm to 21.9 ppm from their models. The drawing before (edb79d9) read 4.5 ppm to 4.8 ppm above them under the deck's earlier settings, and the wider scatter now is that of the charge tolerance (Charge measurement). The first drawing's units lay 0.055 % above theirs, a charge that its 80 µm VX switch added in every period.
 
 ## Element selection
 
@@ -229,11 +229,86 @@ The fault `tests/faults/dwa_wrap.patch` makes the pointer run over 16 positions 
 
 ## Settling
 
-The `settle` bench selects all 12 units, steps them from VREFN to VREFP in one PH2 after a reset PH1, and returns them in the following PH1. Its PH2 lasts 600 ns, three times the PH2 of a 2.5 MHz clock, so that a step slower than the 200 ns of the settling row reads as such. VREFP and VREFN are each driven through 100 Ω from ideal sources, and VX is held at VCMI by the same ideal source and meter as in the `units` bench, read from the end of the reset PH1. `settle_ns` is the time from the start of the PH2 edge until the charge stays within 0.01 % of its value at the end of the period, over PH2 and the PH1 after it, as the row words it. `ph2_settle_ns` is the same within PH2 about the charge at the end of PH2, which leaves out the step `step_fc` when MDUMP opens and whatever moves VX in PH1. Until this drawing the bench printed only that second figure as `settle_ns`, and the row was judged on it. `vtop_min_v` is the lowest VTOP over the whole period, PH1 included, where the 12 plates return while MRESET holds VTOP.
+The `settle` bench selects all 12 units, steps them from VREFN to VREFP in one PH2 after a reset PH1, and returns them in the following PH1. Its PH2 lasts 600 ns, three times the PH2 of a 2.5 MHz clock, so that a step slower than the 200 ns of the settling row reads as such. VREFP and VREFN are each driven through 100 Ω from ideal sources, and VX is held at VCMI by the same ideal source and meter as in the `units` bench, read from the end of the reset PH1. `settle_ns` is the time from the start of the PH2 edge until the charge stays within 0.01 % of its value at the end of the period, over PH2 and the PH1 after it, as the row words it. The bench also prints these figures, which no row judges.
 
-The transfer settles in two parts. While GF is high, the plates charge through MBOOST and MDUMP in parallel, and after GF falls, MDUMP alone settles what is left. While MBOOST is on, the charge into VX stands 48 fC to 57 fC above its final value, about the charge of MBOOST's channel, and most of that returns when MBOOST opens. `ph2_settle_ns` is therefore about the GF fall time plus a few time constants of the narrow path, and the slowest corner is ss_hot, where both the one-shot and MDUMP are slowest. The guide "DAC1 charge path time constant" gives the on-resistances of both paths by hand and from the `switch_resistance` bench, and their time constants against `ph2_settle_ns`. With wire resistance `ph2_settle_ns` is longer at every corner, by 1.0 ns at ss_hot and by up to 37 ns at ss_cold, and reaches 110.95 ns at ss_hot.
+| Figure | Meaning |
+|---|---|
+| `ph2_settle_ns` | the same time within PH2 about the charge at the end of PH2, which leaves out everything after PH2 |
+| `step_fc` | charge at the end of PH2 less charge at the end of the period, mostly the step when MDUMP opens |
+| `ph1_excursion_fc` | widest distance of the charge from its value at the end of the period, from the end of PH2 to the end of the period, mostly while VTOP dips as the plates return in PH1 |
+| `vtop_min_v` | lowest VTOP over the whole period |
 
-As the row words it, the settling row is not met. At ff_cold and ff_hot the step when MDUMP opens, 2.81 fC and 2.84 fC, is larger than the band of 2.23 fC, so the charge never stays inside it before PH2 ends, and `settle_ns` reads 599.1 ns and 613.4 ns. At ff_hot VTOP also dips to 0.02 V while the plates return in PH1, which moves the charge in VX by 3.8 fC for a few ns through the capacitance of the VX switches, and this sets the 613.4 ns. With wire resistance the same happens in PH1 at tt, ss_hot, ff_cold and ff_hot. A drawing that meets the row as worded needs a step at the end of PH2 well under the band and a VCMI switch that holds VTOP up while the plates return, without the code-0 charge of a wide one (see The fix). A 1.5 µm MDUMP gives a step of 1.7 fC, but it reads 613.3 ns at ff_hot and 172.3 ns at ss_hot and raises the code linearity to 7.4 ppm at the slow corners, so it was not kept. The row stays listed in `signoff/pending` with these figures.
+The band is 0.01 % of the period charge, 2.23 fC at the ff corners and 2.51 fC to 2.81 fC elsewhere. The row therefore holds only if the transfer has settled by 200 ns and both `step_fc` and `ph1_excursion_fc` stay inside the band. The drawing keeps each of them under half of it at every corner on both netlists.
+
+### Results
+
+Both netlists come from the layout described here. The capacitance-only figures are those of `signoff run signoff/dac1.toml` in the CI run of Sign-off, which judges the `settling` row, and the wire-resistance figures those of `signoff run signoff/dac1_rc.toml` in the same run, which judges the `settling_rc` row of the same wording.
+
+| Corner | Band (fC) | `settle_ns`, capacitance only | `settle_ns`, wire resistance | `step_fc`, capacitance only / wire resistance (fC) | `ph1_excursion_fc`, capacitance only / wire resistance (fC) | `vtop_min_v`, capacitance only / wire resistance (V) |
+|---|---|---|---|---|---|---|
+| tt | 2.51 | 73.95 | 102.00 | −0.079 / −0.070 | 0.483 / 0.689 | 0.120 / 0.124 |
+| ss_hot | 2.81 | 115.35 | 68.55 | −0.101 / −0.092 | 0.573 / 0.714 | 0.086 / 0.091 |
+| ss_cold | 2.81 | 102.50 | 135.95 | −0.066 / −0.058 | 0.375 / 0.511 | 0.181 / 0.180 |
+| ff_cold | 2.23 | 69.80 | 88.15 | −0.040 / −0.040 | 0.380 / 0.638 | 0.172 / 0.173 |
+| ff_hot | 2.23 | 50.85 | 81.80 | −0.097 / −0.094 | 0.716 / 0.865 | 0.018 / 0.059 |
+
+Both rows are met at every corner, at worst 115.35 ns at ss_hot with capacitance only and 135.95 ns at ss_cold with wire resistance. The largest step is 0.10 fC, 4 % of the band, and the largest PH1 excursion 0.865 fC at ff_hot with wire resistance, 39 % of the band. At ss_hot the wire-resistance netlist settles sooner than the capacitance-only one (68.55 ns against 115.35 ns), which was not traced.
+
+### How the transfer settles
+
+While GF is high, the plates charge through the T-switch and MDUMP in parallel, and after GF falls, MDUMP alone settles what is left. The T-switch's two halves in series have twice the resistance of the single 40 µm switch of the drawing before (commit edb79d9), so more is left when GF falls and `ph2_settle_ns` is longer than that drawing's 28.4 ns to 110.0 ns, at worst 116.4 ns at ss_hot. The guide "DAC1 charge path time constant" gives the on-resistances and time constants of the drawing before.
+
+### The step when MDUMP opens
+
+When its gate falls, MDUMP leaves about half of its channel charge and the charge through its overlap on the VX side in VX. The dummy MDUMPD, whose source and drain are both on VX, takes all of its own channel charge and the charge through both its overlaps from VX as its gate rises at the same moment, so a dummy of about half MDUMP's width cancels the step. Both gates come from local inverters (DB = NOT PH2, DG = NOT DB), so that their edges are sharp and one inverter delay apart whatever the edge rate of PH2. With the dummy driven from an inverter of PH2 and MDUMP from PH2 itself, the dummy acted half an edge of PH2 late, and the charge dipped 1.1 fC to 2.1 fC below its final value within the edge (see Remedies tried). The dummy is drawn 1.4 µm wide, wider than half of 2.5 µm, because the step of the buffered pair read +0.18 fC to +0.30 fC with 1.25 µm.
+
+By hand, from the kit's card of nfet_01v8 in the 1 µm to 3 µm bin (toxe 4.148 nm, cgdo = cgso = 0.2449 fF/µm, dlc 9.88 nm) and a threshold of 0.788 V at tt with the source at VCMI, MDUMP's channel holds 2.706 fF · 0.612 V = 1.66 fC, so the step is 0.83 fC of channel and 0.2449 fF/µm · 2.5 µm · 1.8 V = 1.10 fC of overlap, 1.93 fC in all. The dummy takes 0.93 fC of channel and 1.23 fC through its two overlaps, 2.16 fC, which leaves −0.23 fC. On the extracted cell at tt the step is 2.144 fC with the dummy's gate held low and −0.079 fC as drawn, so the dummy takes 2.223 fC. The hand values are 10 % and 3 % from these, and the drawn step has the hand's sign. The drawing before, with PH2 on MDUMP's gate, gave 2.283 fC at tt. `mbale/switch_charge.py` holds the hand estimate, and `tests/test_switch_charge.py` compares it with these figures within 25 %, which catches a factor of 2 or a wrong sign. The test holds the extracted figures as numbers and runs no simulation, so it checks the hand estimate, and the rows guard the drawing. The extracted figures come from `doc/figures/settle_variants.py`, which runs the deck of a `signoff sim signoff/dac1.toml settle` run folder again on copies of the extracted netlist, each with one edit.
+
+| Variant of the extracted cell, from `doc/figures/settle_variants.py` | Period charge tt / ff_hot (fC) | `step_fc` tt / ff_hot (fC) | `ph1_excursion_fc` tt / ff_hot (fC) | `settle_ns` tt / ff_hot |
+|---|---|---|---|---|
+| as drawn | 25132.93 / 22297.76 | −0.079 / −0.097 | 0.483 / 0.716 | 73.95 / 50.85 |
+| dummy's gate held low | 25132.96 / 22297.76 | 2.144 / 2.678 | 0.483 / 0.715 | 64.35 / 599.60 |
+| dummy's gate on DG, in phase with MDUMP | 25132.94 / 22297.77 | 4.400 / 5.489 | 0.484 / 0.717 | 599.75 / 599.65 |
+| hold switch's gate held low | 25130.40 / 22298.56 | −0.065 / 0.025 | 0.655 / 0.853 | 72.90 / 43.65 |
+| hold switch's gate on GF | 24645.74 / 21755.41 | −0.065 / 0.033 | 0.655 / 0.845 | 72.80 / 42.35 |
+| extracted VX to VTOP wiring capacitance (0.968 fF) left out | 25132.93 / 22297.77 | −0.079 / −0.097 | 0.266 / 0.396 | 73.95 / 50.85 |
+| T-switch's VX half left out | 25122.24 / 22291.61 | −0.077 / −0.093 | 0.319 / 0.455 | 159.75 / 126.10 |
+
+### The PH1 excursion
+
+While the 12 plates return to VREFN in PH1, MRESET holds VTOP, which dips to 0.018 V at ff_hot. Whatever capacitance joins VTOP to VX carries that dip into VX. In the drawing before, the 40 µm VX switch put the S and D strips of its 8 fingers side by side, and Magic extracted 8.0 fF from VX to VTOP, so the dip moved the charge in VX by 3.2 fC at ff_hot. The T-switch puts MID between VTOP and VX, and MHOLD holds MID at VCMI while GF is low, so VX sees VTOP only through 0.968 fF of wiring and MDUMP. By hand that wiring carries 0.968 fF · (0.4 V − 0.018 V) = 0.37 fC at ff_hot, and leaving it out of the netlist lowers the excursion by 0.32 fC. The rest, 0.40 fC, passes through the two halves' gate GF, which bounces while VTOP falls fast: leaving out either half takes 0.26 fC of it away. Without MHOLD the excursion grows from 0.716 fC to 0.853 fC at ff_hot, still inside the band, so the hold switch is margin rather than a necessity.
+
+### Remedies tried
+
+The drawing was found on copies of the extracted netlist of the drawing before (edb79d9), with devices added or changed in the netlist by a script that is not part of the repository, and then drawn. Each copy ran the `settle` deck at all five corners. Modelled T-switches added 0.2 fF per µm of width between each half's terminals, as Magic extracts for the kit's nfets of this project (2.0 fF over 10 µm in the test cell `nfet_w2p5_l0p15_f4`), and took away the 8.0 fF of the single switch. The columns give tt, ss_hot, ss_cold, ff_cold and ff_hot.
+
+| Remedy | `settle_ns` (ns) | `step_fc` (fC) | Widest excursion in PH1, or within the fall of PH2 where stated (fC) | Outcome |
+|---|---|---|---|---|
+| none (edb79d9) | 50.0, 140.9, 62.35, 599.1, 613.4 | 2.28, 1.85, 1.74, 2.81, 2.84 | 2.34, 2.64, 1.82, 1.92, 3.23 | the row is missed at the ff corners |
+| the 8.0 fF from VX to VTOP taken out of the netlist, to find the cause | 50.0, 140.9, 62.35, 599.1, 599.1 | unchanged | 0.23, 0.28, 0.17, 0.20, 0.36 | the excursion is the switch's terminal capacitance |
+| dummy of 1.25 µm on an inverter of PH2, MDUMP on PH2, and the 8.0 fF taken out | 58.0, 111.8, 70.9, 66.2, 28.45 | 0.28, 0.18, 0.20, 0.43, 0.35 | within the PH2 edge, down to −1.30, −1.06, −1.12, −1.58, −1.44 | the dummy acts late against PH2's 1 ns fall |
+| the same with a 1.5 µm dummy | 60.35, 108.3, 73.2, 68.0, 28.4 | −0.13, −0.17, −0.12, −0.05, −0.16 | within the edge down to −1.69, −1.40, −1.43, −2.05, −1.92 | the edge excursion nears the band |
+| MDUMP on DG and a 1.25 µm dummy on DB from two local inverters, and the 8.0 fF taken out | 58.2, 111.8, 70.85, 66.65, 28.45 | 0.25, 0.18, 0.21, 0.30, 0.27 | within the edge at most 0.65 | the pair acts together |
+| the same with 10 fF more on each local gate | 57.15, 112.9, 70.0, 65.6, 28.45 | 0.45, 0.28, 0.33, 0.62, 0.45 | within the edge at most 0.83 | slower gates leave more step |
+| T-switch of two 40 µm halves, MHOLD of 1 µm on NOT GF, with the buffered pair | 72.5, 115.9, 100.3, 68.5, 51.0 | 0.25, 0.21, 0.21, 0.30, 0.30 | 0.44, 0.54, 0.34, 0.35, 0.65 | meets the row with margin; drawn |
+| the same with a 1.4 µm dummy | 73.9, 113.7, 101.7, 69.55, 52.55 | −0.0004, −0.003, 0.015, 0.013, −0.010 | 0.44, 0.54, 0.34, 0.35, 0.65 | drawn |
+| the same with MHOLD of 2 µm | 72.65, 114.8, 100.3, 68.45, 51.7 | 0.25, 0.20, 0.21, 0.30, 0.30 | 0.37, 0.44, 0.28, 0.30, 0.55 | little gain |
+| the same with GF's inverter twice as wide | 72.8, 116.2, 100.4, 68.7, 51.6 | 0.24, 0.20, 0.20, 0.29, 0.29 | 0.38, 0.46, 0.28, 0.29, 0.58 | GF's edge does not set the figure |
+| T-switch of two 20 µm halves | 95.45, 157.8, 136.2, 72.4, 74.15 | 0.24, 0.20, 0.20, 0.29, 0.29 | 0.23, 0.27, 0.18, 0.18, 0.34 | too slow at ss_hot with wire resistance to come |
+| T-switch of two 24 µm halves, GF's inverter twice as wide | 90.45, 133.8, 127.5, 71.5, 68.6 | 0.23, 0.20, 0.19, 0.29, 0.28 | 0.23, 0.27, 0.17, 0.18, 0.33 | slower than 40 µm halves |
+| MHOLD on PH1 instead of NOT GF, so that MID floats in PH2 once GF has fallen | 610.6, 610.1, 610.6, 610.5, 610.5 | −3.53, −3.01, −3.48, −3.80, −3.00 | 0.43, 0.53, 0.33, 0.34, 0.65 | MID's drift reaches VX as PH2 ends |
+
+The wide-then-narrow VCMI switch and a slower return of the plates, which would lower VTOP's dip instead of its coupling, were not tried, because the T-switch met the row with margin in the same area. The drawn cell stays at 39946 µm², since the new switches sit under the VTOP bar left of the old ones, where the array's metal left room.
+
+### Planted faults
+
+| Fault | Draws | Caught by | Figure in the faulty copy |
+|---|---|---|---|
+| `dummy_in_phase` | the dummy's gate on DG instead of DB, in layout and schematic alike (`dummy_in_phase.patch`) | `spec:settling` | 599.75 ns at tt and 599.65 ns at ff_hot, from steps of 4.40 fC and 5.49 fC (`settle_variants.py` on the same edit) |
+| `hold_on_gf` | MHOLD's gate on GF instead of GFB, in layout and schematic alike (`hold_on_gf.patch`) | `spec:code_linearity` | 168 ppm at tt, 21.7 ppm to 340 ppm at the other corners, and 0.256 % of unit ratio at ff_hot (`signoff sim signoff/dac1.toml units` on a patched copy) |
+| `hold_gate_on_ph2` | MHOLD's gate dropped from PH2's met3 run in the layout only (`hold_gate_on_ph2.patch`) | `lvs` | "in the layout, port PH2 also has 1 nfet_01v8 gate" |
+
+With its gate on GF, MHOLD ties MID to VCMI while the T-switch conducts, so about 2 % of the transfer goes to VCMI instead of VX, more for some codes than for others. The settling row does not see this, because the charge still settles in time. A hold switch whose gate is held low was run only in the `settle` bench (table above), where it meets the row with an excursion of 0.853 fC at ff_hot. It was not run in the `units` bench, and no planted fault covers it.
 
 ## Charge measurement
 
@@ -241,7 +316,19 @@ The meter deck is proven on ideal parts. `tests/test_benches.py` runs the `units
 
 On the extracted cell the charge is sensitive to how the solver steps. With 1 ns ramps drawn as plain PULSE sources the solver crossed the turn-off of the first drawing's VX switch in steps of up to 0.3 ns, single unit charges moved by up to 5 fC between solver settings, and 8 of 30 samples read 0.18 % to 0.23 % in unit ratio. The deck therefore draws both falls of the clocks as five 200 ps steps. Ten steps of 100 ps, as in the first deck, gave a ratio error 0.0001 % higher and a code linearity 0.04 ppm higher on the drawn cell at tt. With the narrow VX switch the plates also settle over most of each phase at the slow corners, and with the solver's steps up to 20 ns the code charges kept that settling in them: on a 5 µm switch at ss_hot the code linearity read 69.6 ppm with 20 ns steps and 6.5 ppm with 2 ns or 1 ns steps. The deck therefore limits the step to 2 ns.
 
-The code linearity of the drawn cell at tt under other solver settings, on copies of the sign-off run's deck, is this.
+The drawing with the T-switch and the local gates needs a tighter charge tolerance. Under the deck's earlier settings (reltol 1e-3 and ngspice's default `chgtol` of 1e-14 C, which is 10 fC) units 0 and 11 and code 1 read 13 fC high at tt, so the unit ratio read 0.564 % and the code linearity 855 ppm, while at reltol 1e-5 the same cell reads 0.0139 % and 0.87 ppm. The `units` and `dwa` decks therefore set `chgtol=1e-16`. It reads up to 4.4 ppm high against reltol 1e-5 at ff_cold, and it was the quickest setting tried that brings every unit within 0.02 %. The runs below are copies of the run folders of `signoff sim signoff/dac1.toml units --samples 0` on this drawing with the `option` line changed, run with the tool's start-up file. The times are wall times with two to four runs at once on eight cores beside other work.
+
+| Settings | tt: `code_linearity` (ppm), `ratio_error_pct` | ff_cold: `code_linearity` (ppm), `ratio_error_pct` | Time at tt |
+|---|---|---|---|
+| gear, reltol 1e-3, default `chgtol` (the deck's before) | 855.47, 0.5636 | 236.29, 0.0999 | not timed |
+| reltol 1e-4 | 19.41, 0.0261 | | 70 s |
+| `chgtol=1e-16` (the deck's) | 2.84, 0.0146 | 8.91, 0.0158 | 88 s |
+| `chgtol=1e-17` | 1.74, 0.0132 | | 124 s |
+| reltol 1e-4, `chgtol=1e-16` | 1.02, 0.0142 | 4.60, 0.0159 | 176 s |
+| reltol 1e-5 | 0.87, 0.0139 | | 126 s |
+| reltol 1e-5, `chgtol=1e-16` | | 4.52, 0.0160 | 294 s at ff_cold |
+
+For the drawing before (edb79d9), the code linearity at tt under other solver settings, on copies of the sign-off run's deck, was this.
 
 | Settings | `code_linearity` (ppm) | `ratio_error_pct` | Time |
 |---|---|---|---|
@@ -252,7 +339,7 @@ The code linearity of the drawn cell at tt under other solver settings, on copie
 | reltol 1e-4 | 1.29 | 0.01428 | 70 s |
 | reltol 1e-4, steps up to 1 ns | 1.39 | 0.01442 | 75 s |
 
-The times are wall times with seven runs at once on eight cores. The spread is 0.4 ppm. It was far larger with the 16-finger VCMI switch: under the same settings that drawing read 0.98, 0.99, 1.02, 3.23, 8.61 and −7.13 ppm, because single-unit periods scattered by up to 0.13 fC at reltol 1e-4 while the code periods did not, and an independent run at ss_cold read 4.89 ppm with the deck's settings and 0.83 ppm at reltol 1e-6. The cause of that scatter was not traced beyond its tie to the larger switch. The other corners and the samples of the drawn cell were run with the deck's settings only.
+The times are wall times with seven runs at once on eight cores. The spread was 0.4 ppm. It was far larger with the 16-finger VCMI switch: under the same settings that drawing read 0.98, 0.99, 1.02, 3.23, 8.61 and −7.13 ppm, because single-unit periods scattered by up to 0.13 fC at reltol 1e-4 while the code periods did not, and an independent run at ss_cold read 4.89 ppm with the deck's settings and 0.83 ppm at reltol 1e-6. The cause of that scatter was not traced beyond its tie to the larger switch. The other corners and the samples of that drawing were run with the deck's settings only.
 
 ## Switch cell
 
@@ -263,12 +350,17 @@ Each unit's slot is 15.5 µm wide. Its driver gates sit in the shared driver row
 | MP, VREFP switch | pfet_01v8, 6 fingers of 3 µm, L = 0.15 µm | delayed PH2 AND SEL[k] | GP = NAND(P2D, SEL[k]) |
 | MN, VREFN switch | nfet_01v8, 2 fingers of 3 µm, L = 0.15 µm | delayed PH1 OR (delayed PH2 AND NOT SEL[k]) | GN = NAND(HOLDB, P1DB), HOLDB = NAND(P2D, NOT SEL[k]) |
 | MRESET, VCMI switch | nfet_01v8, 3 fingers of 5 µm, L = 0.15 µm | PH1 | PH1 |
-| MBOOST, wide VX switch | nfet_01v8, 8 fingers of 5 µm, L = 0.15 µm | the first 20 ns to 56 ns of PH2 | GF from the one-shot |
-| MDUMP, narrow VX switch | nfet_01v8, 1 finger of 2.5 µm, L = 0.15 µm | PH2 | PH2 |
+| MBOOSTT, VTOP half of the wide VX switch | nfet_01v8, 8 fingers of 5 µm, L = 0.15 µm | the first 20 ns to 56 ns of PH2 | GF from the one-shot |
+| MBOOSTX, VX half of the wide VX switch | nfet_01v8, 8 fingers of 5 µm, L = 0.15 µm | as MBOOSTT | GF |
+| MHOLD, from the halves' middle node MID to VCMI | nfet_01v8, 1 finger of 1 µm, L = 0.15 µm | whenever GF is low | GFB = NOT GF, local |
+| MDUMP, narrow VX switch | nfet_01v8, 1 finger of 2.5 µm, L = 0.15 µm | PH2 | DG = NOT DB, local |
+| MDUMPD, dummy with source and drain on VX | nfet_01v8, 1 finger of 1.4 µm, L = 0.15 µm | outside PH2 | DB = NOT PH2, local |
 
 The phase generator at the right end of the row makes P1DB and P2D from PH1 and PH2. Each phase passes a slow inverter (L = 2 µm, W = 0.42 µm on both sides) and an inverter, and a NAND of the phase with its delayed copy gives the delayed phase. It turns on late and off at once. The delayed phases run the length of the row on two met2 tracks.
 
 The one-shot makes GF = PH2 AND NOT (PH2 delayed). PH2 is inverted, and an inverter of L = 4 µm, W = 0.42 µm on both sides charges its output CD and a 4 µm by 4 µm nfet gate capacitor from VDD once PH2 rises. An inverter turns CD into DLYB, and a NAND of PH2 and DLYB with an inverter after it drives GF. When PH2 falls, the same delay inverter discharges CD during PH1, so GF follows the next PH2 up at once. LVS compares the capacitor and the delay inverter by width and length like any other device.
+
+Three inverters of the driver row's size sit at the top left of the top-plate switches on their own VSS and VDD rails: GFB from GF for MHOLD, DB from PH2 for the dummy, and DG from DB for MDUMP. MDUMP and its dummy therefore switch one inverter delay apart with sharp edges, whatever the edge rate of PH2 at the pin.
 
 ## Switch-level check
 
@@ -296,7 +388,9 @@ The array keeps its own cell, with its joining bars below it. Below them, the VR
 
 The one-shot is a short row of its own right of the last switch cell, mirrored onto the driver row so that the two share its VDD rail, with its own VSS rail on top, tied to the ring. Its delay capacitor sits above it, with its body bar bridged down to that rail. GF rises on met4 up the right edge, 0.5 µm clear of the array, beside the met3 risers of PH1 and PH2.
 
-The top-plate switches sit right of the VTOP bar at the top: MBOOST, MDUMP, the VTOP via stack and MRESET from left to right. VTOP reaches their drains on a met5 tongue of the bar and the via stack, the two VX switches share their source bar, and their gates are reached by GF on met4, PH2 on met3 and, for MRESET, PH1 on met3.
+The top-plate switches sit in one row at the top right, under the VTOP bar and clear of the array's capm by more than 1 µm: the dummy, MDUMP, MBOOSTX, MHOLD, MBOOSTT, the VTOP via stack and MRESET from left to right, with the three local gates left of them. Each switch has two terminal bars below its diffusion. VX runs on the upper bars of the dummy, MDUMP and MBOOSTX, MID on the lower bars of both halves and MHOLD, and VTOP on the upper bars of MBOOSTT and MRESET, which meet at the via stack up to the VTOP bar. MDUMP's VTOP bar drops to a stack of its own between it and the dummy. MHOLD's VCMI bar reaches MRESET's on met3 below the bars. GF runs on met4 over the halves' gates to the local gates, PH2 on met3 to the local gates and PH1 on met3 to MRESET. The local gates' outputs reach their switches on three met3 runs above the switches. VDD leaves the driver row's rail at its right end, rises up the right edge on met5, 1.6 µm clear of the array's met5, and runs left above the VTOP bar to the local gates.
+
+![Top-plate switches and their local gates](figures/dac1_top_switches.png)
 
 ![Switches and drivers of units 0 and 1](figures/dac1_switches.png)
 

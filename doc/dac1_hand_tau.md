@@ -10,6 +10,8 @@ During PH2 every selected unit of DAC1 is charged through one series path: the 1
 | MDUMP | nfet_01v8 | 1 × 2.5 µm | PH2 | VTOP to VX |
 | MRESET | nfet_01v8 | 3 × 5 µm | PH1 | VTOP to VCMI |
 
+Note that the figures of this guide were made on the drawing of commit edb79d9 and have not been made again. Since then MBOOST has become a T-switch of two such 8-finger halves in series (MBOOSTT and MBOOSTX), so its resistance is twice the MBOOST of the tables, and MDUMP takes a local buffered copy of PH2 with a dummy beside it. The settling of the present drawing is given in the DAC1 datasheet, Settling.
+
 All switches are drawn at L = 0.15 µm. With all 12 units switching, the 12 bottom-plate switches and the 12 capacitors are each in parallel, so each phase settles with
 
 τ = (R_ref + R_bottom / 12 + R_top) · 12 · C_unit
