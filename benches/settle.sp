@@ -64,8 +64,8 @@ let step_fc = ph2_charge_fc - period_charge_fc
 
 * Widest excursion after PH2 about the charge at the end of the period, mostly
 * while the plates return in PH1 and VTOP dips
-let ph1 = (time ge 811n) and (time le 1007n)
-let ph1_excursion_fc = vecmax(abs(charge - period_charge_fc) * ph1)
+let after_ph2 = (time ge 811n) and (time le 1007n)
+let ph1_excursion_fc = vecmax(abs(charge - period_charge_fc) * after_ph2)
 
 * Lowest VTOP over the whole period
 let period = (time ge 210n) and (time le 1020n)

@@ -303,7 +303,11 @@ part, and its row stays in ``signoff/pending`` until it runs.
        cores. The ``dwa`` bench keeps the time-step tolerance that XSPICE
        would lower, which takes one run from 62 s to 39 s; with it and its
        fault the whole CI run took 29 processor-minutes, and 33 once the
-       layout matching check and its eight faults were added.
+       layout matching check and its eight faults were added. The charge
+       tolerance of case 26 doubled the time of a ``units`` run, and the
+       ``dac1`` run now takes about 37 minutes on two cores, about 75
+       processor-minutes, so the 40 are missed again. That bound is listed
+       in ``signoff/pending``.
      - The ``.ci/run`` time under ``taskset -c 0,1`` and the processor
        time of ``signoff run signoff/dac1.toml``, in the DAC1 datasheet,
        Sign-off.
@@ -346,9 +350,11 @@ part, and its row stays in ``signoff/pending`` until it runs.
        unit at code 12 read the same way), and still holds VTOP above
        0.018 V while the plates return.
      - CI: ``offset_fc`` of the ``units`` bench at every corner, and the
-       ``vtop_min`` row. The ``dwa_level_error`` row reads 0.034 to 0.058
-       unit at the five corners, worst at ff_hot, with the mean unit charge
-       taken from units selected alone, as the row defines it.
+       ``vtop_min`` row. Since the settling redraw of case 22 the code-0
+       charge reads −5.65 fC to 0.81 fC, and the ``dwa_level_error`` row
+       reads 0.0042 to 0.0335 unit at the five corners, worst at ff_hot,
+       with the mean unit charge taken from units selected alone, as the
+       row defines it.
    * - 24
      - With the 16-finger VCMI switch, single-unit periods of the ``units``
        deck scattered by up to 0.13 fC between solver tolerances, so

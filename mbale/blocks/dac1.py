@@ -382,7 +382,7 @@ def dac1(layout):
     box(shapes, "met3", hold_x - width // 2, VCMI_Y - width // 2, reset_v_x + width // 2, VCMI_Y + width // 2)
     riser(shapes, "met3", reset_v_x, VCMI_Y - width // 2, snap(lower.center().y), width)
 
-    # Bodies joined; the dummy's single terminal bar leaves its body bar one level higher
+    # Bodies joined, the dummy's one level higher because it has a single terminal bar
     body = vtop_half["B"]
     box(shapes, "met1", dummy["B"].right - 100, body.bottom, dump["B"].left + 100, dummy["B"].top)
     box(shapes, "met1", dump["B"].right - 100, body.bottom, reset["B"].left + 100, body.top)

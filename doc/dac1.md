@@ -120,7 +120,7 @@ Each remedy below was drawn, passed drc and lvs, and was run with `signoff sim s
 | VX switch of two 5 µm fingers | 3.4 (ss_hot), 9.7 (tt), 20.2 (ff_cold) | 96.7 ns at ss_hot | 118.8 ns at ss_hot | fails the 15 ppm row at ff_cold |
 | VX switch of two 2.5 µm or four 1.25 µm fingers | 18.6 and 44.0 at ss_hot | 172.0 ns and 186.1 ns at ss_hot | 190.1 ns and 207.2 ns at ss_hot | fails both |
 | a 40 µm switch for the first 20 ns to 56 ns of PH2 beside a 2.5 µm switch for all of PH2, with the VCMI switch of 16 fingers | 0.98 to 4.89 at the corners, 0.71 to 6.64 in 30 samples | 28.5 ns to 111.5 ns | 63.4 ns to 112.7 ns | meets the 15 ppm row, but with −38 fC to −45 fC of code-0 charge (see The fix) |
-| the same with the VCMI switch of 3 fingers (drawn) | 0.68 to 2.83 at the corners, 0.74 to 1.76 in 30 samples | 28.4 ns to 110.0 ns | 64.3 ns to 111.0 ns | meets the 15 ppm row; the settling row as worded is open (see Settling) |
+| the same with the VCMI switch of 3 fingers (drawn until the settling redraw) | 0.68 to 2.83 at the corners, 0.74 to 1.76 in 30 samples | 28.4 ns to 110.0 ns | 64.3 ns to 111.0 ns | meets the 15 ppm row; the settling row as worded is open (see Settling) |
 
 A capacitor on VTOP was not drawn. The 10 pF that the trace needed for 19 ppm would take 1200 µm² as a MOS capacitor, against 54 µm² left in the area budget, and would add 1.4 kT/Cs of noise to the 5 kT/Cs of the sizing budget.
 
@@ -276,7 +276,7 @@ By hand, from the kit's card of nfet_01v8 in the 1 µm to 3 µm bin (toxe 4.148 
 
 ### The PH1 excursion
 
-While the 12 plates return to VREFN in PH1, MRESET holds VTOP, which dips to 0.018 V at ff_hot. Whatever capacitance joins VTOP to VX carries that dip into VX. In the drawing before, the 40 µm VX switch put the S and D strips of its 8 fingers side by side, and Magic extracted 8.0 fF from VX to VTOP, so the dip moved the charge in VX by 3.2 fC at ff_hot. The T-switch puts MID between VTOP and VX, and MHOLD holds MID at VCMI while GF is low, so VX sees VTOP only through 0.968 fF of wiring and MDUMP. By hand that wiring carries 0.968 fF · (0.4 V − 0.018 V) = 0.37 fC at ff_hot, and leaving it out of the netlist lowers the excursion by 0.32 fC. The rest, 0.40 fC, passes through the two halves' gate GF, which bounces while VTOP falls fast: leaving out either half takes 0.26 fC of it away. Without MHOLD the excursion grows from 0.716 fC to 0.853 fC at ff_hot, still inside the band, so the hold switch is margin rather than a necessity.
+While the 12 plates return to VREFN in PH1, MRESET holds VTOP, which dips to 0.018 V at ff_hot. Whatever capacitance joins VTOP to VX carries that dip into VX. In the drawing before, the 40 µm VX switch put the S and D strips of its 8 fingers side by side, and Magic extracted 8.0 fF from VX to VTOP, so the dip moved the charge in VX by 3.2 fC at ff_hot. The T-switch puts MID between VTOP and VX, and MHOLD holds MID at VCMI while GF is low, so VX sees VTOP only through 0.968 fF of wiring and MDUMP. By hand that wiring carries 0.968 fF · (0.4 V − 0.018 V) = 0.37 fC at ff_hot, and leaving it out of the netlist lowers the excursion by 0.32 fC. The rest, 0.40 fC, passes through the two halves' gate GF, which bounces while VTOP falls fast. Leaving out either half takes 0.26 fC of it away. With MHOLD's gate held low the excursion grows only from 0.716 fC to 0.853 fC at ff_hot, but MID then floats once GF has fallen, and the code linearity reads up to 206 ppm (Planted faults), so the hold switch is needed for the code charges rather than for the settling row.
 
 ### Remedies tried
 
@@ -304,11 +304,11 @@ The wide-then-narrow VCMI switch and a slower return of the plates, which would 
 
 | Fault | Draws | Caught by | Figure in the faulty copy |
 |---|---|---|---|
-| `dummy_in_phase` | the dummy's gate on DG instead of DB, in layout and schematic alike (`dummy_in_phase.patch`) | `spec:settling` | 599.75 ns at tt and 599.65 ns at ff_hot, from steps of 4.40 fC and 5.49 fC (`settle_variants.py` on the same edit) |
-| `hold_on_gf` | MHOLD's gate on GF instead of GFB, in layout and schematic alike (`hold_on_gf.patch`) | `spec:code_linearity` | 168 ppm at tt, 21.7 ppm to 340 ppm at the other corners, and 0.256 % of unit ratio at ff_hot (`signoff sim signoff/dac1.toml units` on a patched copy) |
-| `hold_gate_on_ph2` | MHOLD's gate dropped from PH2's met3 run in the layout only (`hold_gate_on_ph2.patch`) | `lvs` | "in the layout, port PH2 also has 1 nfet_01v8 gate" |
+| `dummy_in_phase` | the dummy's gate on DG instead of DB, in layout and schematic alike (`dummy_in_phase.patch`) | `spec:settling` | 599.65 ns to 599.85 ns over the five corners, from steps of 4.40 fC at tt and 5.49 fC at ff_hot (`settle_variants.py` on the same edit) |
+| `hold_on_gf` | MHOLD's gate on GF instead of GFB, in layout and schematic alike (`hold_on_gf.patch`) | `spec:code_linearity` | 21.65 ppm to 340.04 ppm over the five corners, 168 ppm at tt, and 0.256 % of unit ratio at ff_hot in a run of the `units` bench on a patched copy |
+| `hold_gate_on_ph2` | MHOLD's gate dropped from PH2's met3 run in the layout only (`hold_gate_on_ph2.patch`) | `lvs` | `in the layout, port PH2 also has 1 nfet_01v8 gate` |
 
-With its gate on GF, MHOLD ties MID to VCMI while the T-switch conducts, so about 2 % of the transfer goes to VCMI instead of VX, more for some codes than for others. The settling row does not see this, because the charge still settles in time. A hold switch whose gate is held low was run only in the `settle` bench (table above), where it meets the row with an excursion of 0.853 fC at ff_hot. It was not run in the `units` bench, and no planted fault covers it.
+With its gate on GF, MHOLD ties MID to VCMI while the T-switch conducts, so about 2 % of the transfer goes to VCMI instead of VX, more for some codes than for others. The settling row does not see this, because the charge still settles in time. A hold switch whose gate is held low meets the settling row with an excursion of 0.853 fC at ff_hot (table above). On copies of the CI run's `units` folders with only that edit to the netlist, the code linearity read 152.7 ppm at tt, 10.9 ppm at ss_cold, 156.8 ppm at ff_cold and 206.1 ppm at ff_hot, so the code linearity row would catch it. ss_hot was not run, and no planted fault covers this case.
 
 ## Charge measurement
 
@@ -378,7 +378,7 @@ which calls `signoff sim signoff/dac1_rc.toml switch_check --corner ss_cold` and
 | `p1_delay_ns` | 1.56 ns | 1.46 ns | least delay from PH1's rise to GN's rise in a unit that was selected |
 | `vtop_min_v` | 0.269 V | 0.260 V | lowest VTOP after the first PH1 |
 
-The bottom-plate switches turn on 2.4 ns after PH2 rises, so MBOOST, which GF turns on within a gate delay or two of PH2, holds VTOP before any plate moves. The first stage of the delay was compared with a hand estimate on the schematic of an earlier drawing, whose phase generator is the same: the slow inverter's output falls 0.45 ns after PH1's rise, where its 23 µA of pull-down current at ss and −40 °C into about 3 fF gives 0.39 ns, or 0.45 ns with the Miller charge.
+The bottom-plate switches turn on 2.4 ns after PH2 rises, so the T-switch, which GF turns on within a gate delay or two of PH2, holds VTOP before any plate moves. The first stage of the delay was compared with a hand estimate on the schematic of an earlier drawing, whose phase generator is the same: the slow inverter's output falls 0.45 ns after PH1's rise, where its 23 µA of pull-down current at ss and −40 °C into about 3 fF gives 0.39 ns, or 0.45 ns with the Miller charge.
 
 ![Driver gates, bottom plates and VTOP around the first PH2 rise at ss_cold](figures/dac1_switch_check.png)
 
@@ -400,30 +400,29 @@ These runs were made on the layout described here.
 
 | Command | Result | Duration |
 |---|---|---|
-| `.ci/run` on a clean clone, under `taskset -c 0,1` with an empty HOME | exit 0: `make check-dwa` 1986 checks passed, `make check-layout` 2 arrays passed, `make test` 596 passed and 3 expected failures, both sign-off runs OPEN with only the rows of `signoff/pending` open | 18 min 45 s, 32.9 min of processor time for the whole run |
-| `signoff run signoff/dac1.toml`, within that run on two cores | OPEN: drc, lvs and pex pass for `dac1_array` and `dac1`, the area goal passes, the rows `unit_ratio_error`, `unit_ratio_error_mc`, `code_linearity`, `code_linearity_mc`, `dwa_level_error`, `dwa_usage_spread`, `vtop_min` and `unit_coupling` are met, the settling row is missed at ff_cold and ff_hot, the INL rows are open, all of them in `signoff/pending`, and the 14 planted faults are caught, the eight layout faults by `make check-layout` | 1079 s, of which spec 744 s and faults 334 s |
-| `signoff run signoff/primitives.toml`, within that run | OPEN: drc, lvs and pex pass for all 16 test cells; no row judges them yet | 7 s |
-| `signoff run signoff/dac1.toml` on eight cores, before the settle bench took its band as the row words it | the same figures but for the settling row | 5 min 31 s |
-| `signoff sim signoff/dac1_rc.toml settle` | the settling figures with wire resistance | about 1.5 min |
-| `signoff sim signoff/dac1.toml dwa --corner tt`, alone on one core | the tt column of the DWA rows | 43 s |
-| `signoff sim signoff/dac1.toml dwa --corner tt --at rref=1m` | 0.0514 unit of level error with 1 mΩ references | not timed alone |
-| `signoff sim signoff/dac1.toml units --corner tt --samples 0 --at rref=1m` | 4.81 ppm of code linearity with 1 mΩ references | 39 s |
-| `make switch-check` | the first column of the switch-level check and its picture | 1 min 4 s |
-| `signoff sim signoff/dac1.toml switch_check --corner ss_cold` | the second column | 7 s |
+| `.ci/run` on a clean clone of c4f1459, under `taskset` on two cores with an empty HOME | exit 0: `make check-dwa` 1986 checks passed, `make check-layout` 2 arrays passed, `make test` 618 passed and 3 expected failures, the `dac1` and primitives runs OPEN with only the rows of `signoff/pending` open, and the `dac1_rc` run PASS | 42 min 12 s, 79.7 min of processor time for the whole run |
+| `signoff run signoff/dac1.toml`, within that run | OPEN: drc, lvs and pex pass for `dac1_array` and `dac1`, the area goal passes, every row but the INL rows is met, and the 17 planted faults are caught | 2235 s, of which spec 1474 s and faults 761 s |
+| `signoff run signoff/dac1_rc.toml`, within that run | PASS: drc, lvs and pex pass for `dac1` with wire resistance, and `settling_rc` is met at every corner | 246 s, of which spec 245 s |
+| `signoff run signoff/primitives.toml`, within that run | OPEN: drc, lvs and pex pass for all 16 test cells; no row judges them yet | 8 s |
+| `.ci/run` on a clean clone of a2bd3d2, the same drawing before its hold switch's fault was planted, same set-up | exit 0 with the same row figures, 616 tests passed and 16 faults caught, one of them the layout-only hold gate patch while it still carried the dummy's hunk by mistake | 44 min 8 s, 78.0 min of processor time |
+| `signoff sim signoff/dac1.toml units --corner tt --samples 0 --at rref=1m` | 1.505 ppm of code linearity with 1 mΩ references | not timed alone |
+| `signoff sim signoff/dac1.toml switch_check --corner ss_cold` | the second column of the switch-level check, unchanged by the redraw | 7 s |
+| `signoff sim signoff/dac1.toml switch_resistance --corner tt` | `r_mp`, `r_mdump`, `r_mn` and `r_mreset` as in the guide "DAC1 charge path time constant", because in DC GF is low and the T-switch is off | 7 s |
+| `python3 doc/figures/settle_variants.py` on the tt and ff_hot folders of `signoff sim signoff/dac1.toml settle` | the variants of Settling | about 90 s for each corner |
 
-Within the two-core run each `units` run took about 30 s of one core, against 59 s to 80 s with eight runs at a time for the first drawing. The `dac1` run has 35 `units` runs for its rows and 10 for the two faults on the unit ratio row, 5 `settle` runs, 5 `dwa` runs for its rows and 5 for the wrap fault, and the coupling command. The whole of CI used 32.9 minutes of processor time, so the `dac1` run took less than that, within the 40 minutes that the review set for it. The plan's 10 s for one `units` run and 15 min of one core for the whole `dac1` run are still missed. The redrawn cell extracts 307 transistors against the first drawing's 386, and the deck draws each clock fall in 5 steps instead of 10, but it also limits the time step to 2 ns (Charge measurement).
+`make switch-check`, with wire resistance, was not run again after the redraw. The `dac1` run has 35 `units` runs for its rows and 15 for the three faults on the unit ratio and code linearity rows, 5 `settle` runs for its row and 5 for the `dummy_in_phase` fault, 5 `dwa` runs for its rows and 5 for the wrap fault, and the coupling command. Each `units` run takes about twice as long as before the redraw, because of the charge tolerance that the drawing needs (Charge measurement), so the `dac1` run took about 75 processor-minutes, above the 40 minutes that the review set for it. The plan's 10 s for one `units` run and 15 min of one core for the whole `dac1` run are missed as well. The redrawn cell extracts 323 transistors.
 
-The shrunk_switch fault draws the VREFP switch of unit 5 with fingers of half the width, in the layout only. LVS reports `XSW5/MP is pfet_01v8 W=18 L=0.15 in the schematic and W=9 L=0.15 in the layout`. LVS compares width and length but never the finger count, so `tests/test_dac1.py` counts every switch's fingers against the schematic, the two VX switches, MRESET and the delay capacitor among them.
+The shrunk_switch fault draws the VREFP switch of unit 5 with fingers of half the width, in the layout only. LVS reports `XSW5/MP is pfet_01v8 W=18 L=0.15 in the schematic and W=9 L=0.15 in the layout`. LVS compares width and length but never the finger count, so `tests/test_dac1.py` counts every switch's fingers against the schematic, the top-plate switches and the delay capacitor among them.
 
-Sign-off extracts `dac1` with capacitance only (`parasitics = "c"`). With Magic's resistance networks, the meshes of the VSS and VDD nets alone held about 8,500 of the first drawing's 11,400 resistors, and in trial runs of an early version of the `units` deck one run at tt took 284 s with them against 59 s with capacitance only. The unit ratio and code linearity rows depend on the extracted capacitances and on the switches, which both extractions share. The settling row loses the wire resistance (see Results and Settling). `signoff/dac1_rc.toml` keeps the netlist with wire resistance for the timing benches, and CI does not run it.
+Sign-off extracts `dac1` with capacitance only (`parasitics = "c"`). With Magic's resistance networks, the meshes of the VSS and VDD nets alone held about 8,500 of the first drawing's 11,400 resistors, and in trial runs of an early version of the `units` deck one run at tt took 284 s with them against 59 s with capacitance only. The unit ratio and code linearity rows depend on the extracted capacitances and on the switches, which both extractions share. The settling row loses the wire resistance, so `signoff/dac1_rc.toml` judges the same row on the netlist with wire resistance as `settling_rc`, and CI runs it whole. Its other benches are run with `signoff sim`.
 
-The planted faults of the unit capacitors are these.
+The planted faults of the unit capacitors are these. The timing faults of the top-plate switches are given under Settling.
 
 | Fault | Draws | Caught by | Figure in the faulty copy |
 |---|---|---|---|
 | `cap_2pct_large_lvs` | both halves of unit 3 2 % long in one side (`cap_2pct_large.patch`) | `lvs` | `XARRAY/XC3a` area 1009.9 µm² against 990.12 µm² |
-| `cap_2pct_large_ratio` | the same patch | `spec:unit_ratio_error` | 1.819 % to 1.838 % over the five corners |
-| `half_unit_1pct_large` | one half of unit 3 1 % larger in area (`half_unit_1pct_large.patch`), within the 1 % tolerance of LVS | `spec:unit_ratio_error` | 0.453 % to 0.458 % |
+| `cap_2pct_large_ratio` | the same patch | `spec:unit_ratio_error` | 1.812 % to 1.834 % over the five corners |
+| `half_unit_1pct_large` | one half of unit 3 1 % larger in area (`half_unit_1pct_large.patch`), within the 1 % tolerance of LVS | `spec:unit_ratio_error` | 0.451 % to 0.456 % |
 | `no_dummy_ring` | `dac1_array` without its ring of dummy half-units (`no_dummy_ring.patch`) | `make check-layout` | every active half of the core's edge has no neighbour, `slot (0, 0) has no neighbour below, left` first |
 | `dummy_capm_removed` | `dac1` with the capm of the dummy at slot (5, 3) left out (`dummy_capm_removed.patch`) | `make check-layout` | `grid: slot (5, 3) holds no capm` |
 | `guard_ring_gap` | `dac1` with 10 µm of the left side of its guard ring cut out (`guard_ring_gap.patch`) | `make check-layout` | `the guard ring's tap is open` |
