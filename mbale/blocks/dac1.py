@@ -390,11 +390,11 @@ def dac1(layout):
     pins["VCMI"] = ("met2", reset["V"])
 
     # Local gates left of the switches, on their own VSS rail and a VDD rail fed from the right edge on met5
-    width = logic.draw(db.Layout(), "measure", TOP_GATES).width
-    gates_x = TOP_X - GATES_GAP - width
+    gates_width = logic.draw(db.Layout(), "measure", TOP_GATES).width
+    gates_x = TOP_X - GATES_GAP - gates_width
     gates_y = VDD_RUN + 800 - logic.HEIGHT
     gf_x, ph2_x, vdd_x = gates_x - 1300, gates_x - 2300, gates_x - 4000
-    out_x = {"GFB": width + 800, "DG": width + 1600, "DB": width + 2400}
+    out_x = {"GFB": gates_width + 800, "DG": gates_width + 1600, "DB": gates_width + 2400}
     gate_exits = {"GF": [gf_x - gates_x], "PH2": [ph2_x - gates_x], **{net: [x] for net, x in out_x.items()}}
     gates_row = logic.draw(layout, "dac1_top_gates", TOP_GATES, exits=gate_exits)
     cell.insert(db.CellInstArray(gates_row.cell.cell_index(), db.Trans(gates_x, gates_y)))
@@ -418,7 +418,7 @@ def dac1(layout):
 
     # The local rails: VSS down to the switches' body bars, VDD left to its stack from the met5 run
     rail_half = logic.RAIL // 2
-    gates_right = gates_x + width + logic.GATE_SPACE // 2
+    gates_right = gates_x + gates_width + logic.GATE_SPACE // 2
     box(shapes, "met1", gates_right - 200, body.bottom, gates_right + 300, gates_y + rail_half)
     box(shapes, "met1", gates_right - 200, body.bottom, dummy["B"].left + 100, dummy["B"].top)
     vdd_y = gates_y + logic.HEIGHT
