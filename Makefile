@@ -1,10 +1,11 @@
 # MBALE build and sign-off
 
 PYTHON ?= python3
-CONFIGS := signoff/dac1.toml signoff/dac1_rc.toml signoff/primitives.toml
+CONFIGS := signoff/dac1.toml signoff/dac1_rc.toml
+BESIDE := signoff/primitives.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all gds rtl lock signoff charges switch-check check-dwa check-layout dwa figures test clean
+.PHONY: all gds rtl lock signoff charges switch-check check-dwa check-layout check-centroid dwa figures test clean
 
 all: gds signoff
 
@@ -24,21 +25,32 @@ check-dwa:
 	iverilog -g2012 -Wall -s tb_dwa_pointer -o build/rtl/tb_dwa_pointer.vvp rtl/tb_dwa_pointer.v rtl/dwa_pointer.v
 	vvp -n build/rtl/tb_dwa_pointer.vvp
 
-# Layout matching of every built capacitor array
+# Layout matching of every built capacitor array and the arrays among the test cells
 check-layout: gds
-	$(PYTHON) -m mbale.checks.matching --folder build/gds
+	$(PYTHON) -m mbale.checks.matching --folder build/gds --test-cells
+
+# Gate centroids and symmetry of every pair and mirror test cell
+check-centroid: gds
+	$(PYTHON) -m mbale.checks.centroid --folder build/gds
 
 # Copy the locked specification while designing; CI never runs this
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
+# The primitive test cells run beside the DAC1 configs, sharing the cores, and print when both are done
 signoff: gds rtl
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	( start=$$(date +%s); signoff run $(BESIDE) > build/beside.txt 2>&1; code=$$?; \
+	  echo "signoff run $(BESIDE) took $$(( $$(date +%s) - start )) s" >> build/beside.txt; exit $$code ) & beside=$$!; \
+	for config in $(CONFIGS); do \
 		start=$$(date +%s); \
-		signoff run $$config; status=$$?; \
+		signoff run $$config || status=$$?; \
 		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-		[ $$status -eq 0 ] || exit $$status; \
-	done
+		[ $$status -eq 0 ] || break; \
+	done; \
+	wait $$beside || status=$$?; \
+	cat build/beside.txt; \
+	exit $$status
 
 # Unit charges of the DAC1 array at every corner, for the datasheet
 charges: gds
@@ -64,7 +76,7 @@ dwa: gds rtl
 figures:
 	PYTHONPATH=. $(PYTHON) doc/figures/draw.py doc/figures
 
-test: check-dwa check-layout
+test: check-dwa check-layout check-centroid
 	$(PYTHON) -m pytest -q tests
 
 clean:

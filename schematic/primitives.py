@@ -12,19 +12,65 @@ def text(value):
     return f"{round(value, 6):g}"
 
 
-def device(kind, width, length, fingers, body="B"):
+def device(kind, width, length, fingers, body="B", name="XM1", nets="D G S"):
     """One MOS instance line. w is the total width of all fingers."""
-    return f"XM1 D G S {body} {MODELS[kind]} w={text(width * fingers)} l={text(length)} nf={fingers}"
+    return f"{name} {nets} {body} {MODELS[kind]} w={text(width * fingers)} l={text(length)} nf={fingers}"
+
+
+def pair_rows(fingers, pattern):
+    """Device letters of the two-finger groups of each row: ABAB in one row, or ABBA over its complement."""
+    groups = fingers // 2
+    if pattern == "ABAB":
+        return ["AB" * groups]
+    first = "ABBA" * (groups // 4) + "AB" * (groups // 2 % 2)
+    return [first, first.translate(str.maketrans("AB", "BA"))]
+
+
+def pair_devices(kind, width, length, fingers, pattern, shared, ring):
+    """The two devices and the dummies. A dummy ends every row on both sides with its gate on the body, and
+    without a shared source a dummy also parts each A group from a B group."""
+    source = {"A": "S", "B": "S"} if shared else {"A": "SA", "B": "SB"}
+    lines = [device(kind, width, length, fingers, name="XA", nets=f"DA GA {source['A']}"),
+             device(kind, width, length, fingers, name="XB", nets=f"DB GB {source['B']}")]
+    dummies = {}
+    for row in pair_rows(fingers, pattern):
+        ends = [(source[row[0]], source[row[0]]), (source[row[-1]], source[row[-1]])]
+        parts = [(source[left], source[right]) for left, right in zip(row, row[1:]) if source[left] != source[right]]
+        for one, other in ends + parts:
+            key = tuple(sorted((one, other)))
+            dummies[key] = dummies.get(key, 0) + 1
+    for index, ((one, other), count) in enumerate(sorted(dummies.items())):
+        lines.append(device(kind, width, length, count, name=f"XDUM{index}", nets=f"{one} B {other}"))
+    return lines
+
+
+def mirror_devices(kind, width, length, ratio, units, ring):
+    """The diode-connected reference, the output and the two end dummies, every unit two fingers."""
+    return [device(kind, width, length, 2 * units, name="XREF", nets="D0 D0 S"),
+            device(kind, width, length, 2 * units * ratio, name="XOUT", nets="D1 D0 S"),
+            device(kind, width, length, 2, name="XDUM", nets="S B S")]
+
+
+def cap_devices(units, rows, columns, side):
+    """Two half-units per unit. The dummies have both plates on VSS, so they are shorted and not listed."""
+    return [f"XC{unit}{half} VTOP BOT{unit} sky130_fd_pr__cap_mim_m3_1 w={text(side)} l={text(side)}"
+            for unit in range(units) for half in "ab"]
 
 
 def netlist(name, family, size):
     """The SPICE text of one test cell. A ring's device has its body on the ring's net or on its own taps."""
     kind = size[0]
-    lines = [HEADER, f".subckt {name} {' '.join(ports(family, kind))}"]
+    lines = [HEADER, f".subckt {name} {' '.join(ports(family, kind, size))}"]
     if family == "mos":
         lines.append(device(*size))
-    else:
+    elif family == "ring":
         lines.append(device(*size[4], body=BODIES[kind]))
+    elif family == "pair":
+        lines += pair_devices(*size)
+    elif family == "mirror":
+        lines += mirror_devices(*size)
+    else:
+        lines += cap_devices(*size)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -525,3 +525,21 @@ def test_other_supply_names(tmp_path):
     assert text == ""
     _, text = failures(case, tmp_path, ring=True)
     assert "sit on AVSS, not on VSS" in text and "met1 is on AVDD, not on VDD" in text
+
+
+# Capacitor array test cells
+
+def test_test_cell_arrays_pass_and_a_missing_one_fails(built, tmp_path, capsys):
+    from mbale import testcells
+    testcells.build(tmp_path)
+    for name in ("dac1_array", "dac1"):
+        shutil.copy(built / f"{name}.gds", tmp_path)
+    assert matching.main(["--folder", str(tmp_path), "--test-cells"]) == 0
+    out = capsys.readouterr().out
+    for name, units in testcells.cap_cells():
+        assert f"{name}.gds {name}: {units} units" in out and f"{name}.gds {name}: PASS" in out
+    assert out.rstrip().endswith(f"check-layout: {2 + len(testcells.cap_cells())} arrays passed, 0 failed")
+
+    (tmp_path / "cap_array_u8_4x4_s9.gds").unlink()
+    assert matching.main(["--folder", str(tmp_path), "--test-cells"]) == 1
+    assert "cap_array_u8_4x4_s9.gds: no such file" in capsys.readouterr().out

@@ -48,6 +48,29 @@ def test_table_holds_three_sizes_of_each_kind_with_the_smallest():
         assert len(sizes) >= 3 and min(size[3] for size in sizes) == 0.41
 
 
+def test_table_holds_three_sizes_of_each_matched_cell_with_the_smallest():
+    for kind in ("nfet", "pfet"):
+        for pattern, least in (("ABAB", 2), ("ABBA", 4)):
+            sizes = [size for size in testcells.PAIR_SIZES if size[0] == kind and size[4] == pattern]
+            assert len(sizes) >= 3 and (0.42, 0.15, least) in [size[1:4] for size in sizes]
+        for ratio in (1, 2, 4):
+            sizes = [size for size in testcells.MIRROR_SIZES if size[0] == kind and size[3] == ratio]
+            assert len(sizes) >= 3 and (0.42, 0.15) in [size[1:3] for size in sizes]
+    counts = {size[0] for size in testcells.CAP_SIZES}
+    assert len(counts) >= 2 and 12 not in counts
+    for units in counts:
+        sides = [size[3] for size in testcells.CAP_SIZES if size[0] == units]
+        assert len(sides) >= 3 and min(sides) == 6.0
+
+
+def test_pair_and_mirror_names_match_the_primitives():
+    from mbale.primitives import mirror, pair
+    for size in testcells.PAIR_SIZES:
+        assert testcells.pair_name(*size) == pair.name_of(*size)
+    for size in testcells.MIRROR_SIZES:
+        assert testcells.mirror_name(*size) == mirror.name_of(*size)
+
+
 def test_mos_cells_carry_the_device_names():
     from mbale.devices import mos
     for size in testcells.MOS_SIZES:
@@ -67,10 +90,47 @@ def test_total_width_is_width_times_fingers(written):
     assert instance(written["nfet_w2p5_l0p15_f4"]) == {"w": "10", "l": "0.15", "nf": "4"}
     assert instance(written["nwell_ring_12x8_w1_nfet"])["w"] == "6"
     for name, (family, size) in testcells.cells().items():
+        if family not in ("mos", "ring"):
+            continue
         kind, width, length, fingers = size if family == "mos" else size[4]
         values = instance(written[name])
         assert float(values["w"]) == pytest.approx(width * fingers)
         assert float(values["l"]) == pytest.approx(length) and int(values["nf"]) == fingers
+
+
+def devices(text):
+    """{instance: (nets, w, nf)} of every MOS line."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X") and "fet_01v8" in line:
+            words = line.split()
+            values = dict(re.findall(r"(\w+)=(\S+)", line))
+            found[words[0]] = (" ".join(words[1:5]), float(values["w"]), int(values["nf"]))
+    return found
+
+
+def test_pair_schematic_counts_fingers_and_dummies_by_hand(written):
+    # ABAB of one group each with separate sources: dA A B dB, with a dummy parting SA from SB
+    found = devices(written["pair_nfet_abab_w2_l0p5_f2_sep"])
+    assert found["XA"] == ("DA GA SA B", 4.0, 2) and found["XB"] == ("DB GB SB B", 4.0, 2)
+    assert sorted(value[0] for name, value in found.items() if name.startswith("XDUM")) == [
+        "SA B SA B", "SA B SB B", "SB B SB B"]
+
+    # ABBA over BAAB of 8 fingers each: four end dummies on the shared source
+    found = devices(written["pair_nfet_abba_w1_l0p15_f8"])
+    assert found["XA"] == ("DA GA S B", 8.0, 8) and found["XDUM0"] == ("S B S B", 4.0, 4)
+
+
+def test_mirror_schematic_scales_the_output(written):
+    found = devices(written["mirror_pfet_1to4_u2_w2_l1"])
+    assert found["XREF"] == ("D0 D0 S B", 8.0, 4)
+    assert found["XOUT"] == ("D1 D0 S B", 32.0, 16)
+    assert found["XDUM"] == ("S B S B", 4.0, 2)
+
+
+def test_cap_schematic_has_two_halves_per_unit(written):
+    lines = [line for line in written["cap_array_u8_4x4_s9"].splitlines() if line.startswith("XC")]
+    assert len(lines) == 16 and lines[0] == "XC0a VTOP BOT0 sky130_fd_pr__cap_mim_m3_1 w=9 l=9"
 
 
 def test_ring_device_body_is_on_the_ring_or_its_own_taps(written):
@@ -111,4 +171,4 @@ def test_build_labels_every_port_in_the_top_cell(tmp_path):
         labels = set()
         for metal in LABELS.values():
             labels |= {shape.text.string for shape in top.shapes(layout.layer(*metal)).each() if shape.is_text()}
-        assert labels == set(testcells.ports(family, size[0]))
+        assert labels == set(testcells.ports(family, size[0], size))

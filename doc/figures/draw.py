@@ -7,6 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 from mbale.blocks import dac1
+from mbale.primitives import cap_array, mirror, pair
 
 # Layers drawn, bottom to top, as (layer/datatype, colour, stipple)
 LAYERS = [
@@ -26,15 +27,23 @@ LAYERS = [
     ("71/44", 0x000000, 0, "via4"),
 ]
 
+# Layers of the MOS primitives, with their cuts
+MOS_LAYERS = LAYERS[:8] + [
+    ("66/44", 0x000000, 0, "licon"),
+    ("67/44", 0x606060, 0, "mcon"),
+    ("68/44", 0x800080, 0, "via"),
+    ("69/44", 0xc000c0, 0, "via2"),
+]
 
-def picture(layout, cell, window, path):
+
+def picture(layout, cell, window, path, layers=LAYERS, size=(900, 640)):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     index = view.create_layout(True)
     view.cellview(index).layout().assign(layout)
     view.select_cell(view.cellview(index).layout().cell(cell.name).cell_index(), index)
     view.max_hier()
-    for source, colour, stipple, name in LAYERS:
+    for source, colour, stipple, name in layers:
         node = lay.LayerPropertiesNode()
         node.source = source
         node.name = name
@@ -43,7 +52,7 @@ def picture(layout, cell, window, path):
         node.dither_pattern = stipple
         view.insert_layer(view.end_layers(), node)
     view.zoom_box(db.DBox(*window))
-    view.save_image(str(path), 900, 640)
+    view.save_image(str(path), *size)
     print(f"wrote {path}")
 
 
@@ -68,6 +77,23 @@ def main(folder):
 
     # Top-plate switches and their local gates at the top right
     picture(layout, block.cell, (158, 140, 200, 156), Path(folder) / "dac1_top_switches.png")
+
+    # Primitives, each whole
+    primitives = [
+        ("pair_abab.png", lambda layout: pair.draw(layout, "nfet", 1.0, 0.15, 4, "ABAB")),
+        ("pair_abba.png", lambda layout: pair.draw(layout, "nfet", 1.0, 0.15, 8, "ABBA", ring="ptap")),
+        ("mirror_1to4.png", lambda layout: mirror.draw(layout, "pfet", 1.0, 0.5, 4, 1)),
+        ("cap_array_u4.png", lambda layout: cap_array.draw(layout, "cap_array", 4, 2, 4, 6.0)),
+    ]
+    for file_name, draw in primitives:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout).cell
+        box = cell.dbbox().enlarged(0.5, 0.5)
+        height = round(900 * box.height() / box.width())
+        chosen = LAYERS if file_name.startswith("cap") else MOS_LAYERS
+        picture(layout, cell, (box.left, box.bottom, box.right, box.top), Path(folder) / file_name, chosen,
+                (900, height))
     return 0
 
 

@@ -497,6 +497,8 @@ def main(argv=None):
     parser.add_argument("--cell", help="the cell to check (default: the only top cell)")
     parser.add_argument("--units", type=int, help="the unit count of each array")
     parser.add_argument("--ring", action="store_true", help="the cell must have a closed guard ring")
+    parser.add_argument("--test-cells", action="store_true",
+                        help="also check the capacitor array test cells of mbale.testcells in --folder")
     parser.add_argument("--supply", default=SUPPLY, help=f"the net of the dummies and a p-tap ring (default {SUPPLY})")
     parser.add_argument("--well-supply", default=WELL_SUPPLY,
                         help=f"the net of an n-tap ring (default {WELL_SUPPLY})")
@@ -508,6 +510,9 @@ def main(argv=None):
     else:
         jobs = [(Path(arguments.folder) / f"{name}.gds", cell, arrays, units, ring)
                 for name, cell, arrays, units, ring in BUILT]
+        if arguments.test_cells:
+            from ..testcells import cap_cells
+            jobs += [(Path(arguments.folder) / f"{name}.gds", name, 1, units, False) for name, units in cap_cells()]
     passed = failed = 0
     for path, cell, arrays, units, ring in jobs:
         print(f"checking {path}", flush=True)
