@@ -193,6 +193,7 @@ def assemble(layout, name, kind, width, length, rows_of_groups, gate_nets, drain
     any other ring is left on its own supply."""
     if ring not in (None, "ptap", "nwell"):
         raise LayoutError(f"the ring must be None, 'ptap' or 'nwell', not {ring!r}")
+    # Refuse a ring width that can't be drawn before any row is, on a stand-in box
     if ring is not None:
         guard_ring.check(db.Box(0, 0, 5, 5), ring, ring_width)
 

@@ -121,4 +121,63 @@ No bench simulates a figure of a test cell yet, so the `spec` check of `signoff/
 The table below comes from the sign-off run named in its first line and from the project's own checks on the same GDS.
 
 <!-- test cells: written by doc/primitive_cells.py from a sign-off run, do not edit -->
+From signoff run signoff/primitives.toml on the tree of commit c3f77dd, in which drc, lvs and pex took 9, 6 and 6 s for all 55 cells and the three planted faults were caught, 30 s in all on this eight-core machine, verdict OPEN.
+
+| cell | sizes | drc | lvs | pex | area um2 | own check |
+|---|---|---|---|---|---|---|
+| nfet_w0p42_l0p15_f1 | nfet, 1 x 0.42 / 0.15 um | PASS | PASS | PASS | 6.1488 |  |
+| nfet_w1_l0p15_f2 | nfet, 2 x 1.0 / 0.15 um | PASS | PASS | PASS | 9.052 |  |
+| nfet_w2p5_l0p15_f4 | nfet, 4 x 2.5 / 0.15 um | PASS | PASS | PASS | 17.848 |  |
+| nfet_w2_l0p5_f3 | nfet, 3 x 2.0 / 0.5 um | PASS | PASS | PASS | 18.245 |  |
+| pfet_w0p42_l0p15_f1 | pfet, 1 x 0.42 / 0.15 um | PASS | PASS | PASS | 6.426 |  |
+| pfet_w1_l0p15_f4 | pfet, 4 x 1.0 / 0.15 um | PASS | PASS | PASS | 12.369 |  |
+| pfet_w2_l0p5_f3 | pfet, 3 x 2.0 / 0.5 um | PASS | PASS | PASS | 18.696 |  |
+| pfet_w0p84_l1_f2 | pfet, 2 x 0.84 / 1.0 um | PASS | PASS | PASS | 13.9062 |  |
+| ptap_ring_1p02x2_w0p41_nfet | ptap ring of 0.41 um around 1.02 x 2.0 um, nfet inside | PASS | PASS | PASS | 12.648 |  |
+| ptap_ring_5x3_w0p41_nfet | ptap ring of 0.41 um around 5.0 x 3.0 um, nfet inside | PASS | PASS | PASS | 35.9664 |  |
+| ptap_ring_2p345x7p155_w0p555_nfet | ptap ring of 0.555 um around 2.345 x 7.155 um, nfet inside | PASS | PASS | PASS | 44.9104 |  |
+| ptap_ring_10x10_w1_nfet | ptap ring of 1.0 um around 10.0 x 10.0 um, nfet inside | PASS | PASS | PASS | 175.828 |  |
+| nwell_ring_2p44x2p52_w0p41_nfet | nwell ring of 0.41 um around 2.44 x 2.52 um, nfet inside | PASS | PASS | PASS | 44.8884 |  |
+| nwell_ring_4x6_w0p415_nfet | nwell ring of 0.415 um around 4.0 x 6.0 um, nfet inside | PASS | PASS | PASS | 84.1929 |  |
+| nwell_ring_7p155x3p345_w0p555_nfet | nwell ring of 0.555 um around 7.155 x 3.345 um, nfet inside | PASS | PASS | PASS | 88.9154 |  |
+| nwell_ring_12x8_w1_nfet | nwell ring of 1.0 um around 12.0 x 8.0 um, nfet inside | PASS | PASS | PASS | 228.868 |  |
+| pair_nfet_abab_w0p42_l0p15_f2 | nfet, ABAB, 2 x 0.42 / 0.15 um each | PASS | PASS | PASS | 42.6811 | centroid PASS, worst offset 0.480 um (interdigitated) |
+| pair_nfet_abab_w1_l0p15_f4 | nfet, ABAB, 4 x 1.0 / 0.15 um each | PASS | PASS | PASS | 58.185 | centroid PASS, worst offset 0.480 um (interdigitated) |
+| pair_nfet_abab_w2_l0p5_f2_sep | nfet, ABAB, 2 x 2.0 / 0.5 um each, separate sources | PASS | PASS | PASS | 85.9118 | centroid PASS, worst offset 1.245 um (interdigitated) |
+| pair_nfet_abab_w1_l0p15_f2_ptap | nfet, ABAB, 2 x 1.0 / 0.15 um each, ptap ring | PASS | PASS | PASS | 81.7938 | centroid PASS, worst offset 0.480 um (interdigitated) |
+| pair_nfet_abab_w0p65_l0p155_f2 | nfet, ABAB, 2 x 0.65 / 0.155 um each | PASS | PASS | PASS | 44.8693 | centroid PASS, worst offset 0.485 um (interdigitated) |
+| pair_pfet_abab_w0p42_l0p15_f2 | pfet, ABAB, 2 x 0.42 / 0.15 um each | PASS | PASS | PASS | 43.2113 | centroid PASS, worst offset 0.480 um (interdigitated) |
+| pair_pfet_abab_w1_l0p15_f4 | pfet, ABAB, 4 x 1.0 / 0.15 um each | PASS | PASS | PASS | 58.779 | centroid PASS, worst offset 0.480 um (interdigitated) |
+| pair_pfet_abab_w2_l0p5_f2_sep_nwell | pfet, ABAB, 2 x 2.0 / 0.5 um each, separate sources, nwell ring | PASS | PASS | PASS | 186.539 | centroid PASS, worst offset 1.245 um (interdigitated) |
+| pair_nfet_abba_w0p42_l0p15_f4 | nfet, ABBA, 4 x 0.42 / 0.15 um each | PASS | PASS | PASS | 87.0889 | centroid PASS, worst offset 0.000 um (common) |
+| pair_nfet_abba_w1_l0p15_f8 | nfet, ABBA, 8 x 1.0 / 0.15 um each | PASS | PASS | PASS | 118.471 | centroid PASS, worst offset 0.000 um (common) |
+| pair_nfet_abba_w2_l0p5_f4_sep_ptap | nfet, ABBA, 4 x 2.0 / 0.5 um each, separate sources, ptap ring | PASS | PASS | PASS | 233.587 | centroid PASS, worst offset 0.000 um (common) |
+| pair_pfet_abba_w0p42_l0p15_f4 | pfet, ABBA, 4 x 0.42 / 0.15 um each | PASS | PASS | PASS | 88.1708 | centroid PASS, worst offset 0.000 um (common) |
+| pair_pfet_abba_w1_l0p15_f8_nwell | pfet, ABBA, 8 x 1.0 / 0.15 um each, nwell ring | PASS | PASS | PASS | 229.823 | centroid PASS, worst offset 0.000 um (common) |
+| pair_pfet_abba_w2_l1_f4_sep | pfet, ABBA, 4 x 2.0 / 1.0 um each, separate sources | PASS | PASS | PASS | 224.911 | centroid PASS, worst offset 0.000 um (common) |
+| pair_pfet_abba_w0p42_l0p505_f4 | pfet, ABBA, 4 x 0.42 / 0.505 um each | PASS | PASS | PASS | 109.119 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_nfet_1to1_u2_w0p42_l0p15 | nfet, 1:1, 2 reference units of 2 x 0.42 / 0.15 um | PASS | PASS | PASS | 39.0115 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_nfet_1to1_u2_w1_l0p5 | nfet, 1:1, 2 reference units of 2 x 1.0 / 0.5 um | PASS | PASS | PASS | 60.9102 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_nfet_1to1_u2_w2_l1_ptap | nfet, 1:1, 2 reference units of 2 x 2.0 / 1.0 um, ptap ring | PASS | PASS | PASS | 155.937 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_pfet_1to1_u2_w0p42_l0p15 | pfet, 1:1, 2 reference units of 2 x 0.42 / 0.15 um | PASS | PASS | PASS | 39.4625 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_pfet_1to1_u2_w1_l0p5_nwell | pfet, 1:1, 2 reference units of 2 x 1.0 / 0.5 um, nwell ring | PASS | PASS | PASS | 154.37 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_pfet_1to1_u2_w2_l1 | pfet, 1:1, 2 reference units of 2 x 2.0 / 1.0 um | PASS | PASS | PASS | 102.95 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_nfet_1to2_u1_w0p42_l0p15 | nfet, 1:2, 1 reference unit of 2 x 0.42 / 0.15 um | PASS | PASS | PASS | 35.0755 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_nfet_1to2_u1_w1_l0p5_ptap | nfet, 1:2, 1 reference unit of 2 x 1.0 / 0.5 um, ptap ring | PASS | PASS | PASS | 90.8206 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_nfet_1to2_u2_w2_l1 | nfet, 1:2, 2 reference units of 2 x 2.0 / 1.0 um | PASS | PASS | PASS | 132.543 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_pfet_1to2_u1_w0p42_l0p15 | pfet, 1:2, 1 reference unit of 2 x 0.42 / 0.15 um | PASS | PASS | PASS | 35.5265 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_pfet_1to2_u1_w1_l0p5 | pfet, 1:2, 1 reference unit of 2 x 1.0 / 0.5 um | PASS | PASS | PASS | 53.6562 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_pfet_1to2_u2_w2_l1_nwell | pfet, 1:2, 2 reference units of 2 x 2.0 / 1.0 um, nwell ring | PASS | PASS | PASS | 273.884 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_nfet_1to4_u1_w0p42_l0p15 | nfet, 1:4, 1 reference unit of 2 x 0.42 / 0.15 um | PASS | PASS | PASS | 42.9475 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_nfet_1to4_u1_w1_l0p5 | nfet, 1:4, 1 reference unit of 2 x 1.0 / 0.5 um | PASS | PASS | PASS | 68.679 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_nfet_1to4_u2_w2_l1_ptap | nfet, 1:4, 2 reference units of 2 x 2.0 / 1.0 um, ptap ring | PASS | PASS | PASS | 279.787 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_pfet_1to4_u1_w0p42_l0p15 | pfet, 1:4, 1 reference unit of 2 x 0.42 / 0.15 um | PASS | PASS | PASS | 43.3985 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_pfet_1to4_u1_w1_l0p5_nwell | pfet, 1:4, 1 reference unit of 2 x 1.0 / 0.5 um, nwell ring | PASS | PASS | PASS | 169.144 | centroid PASS, worst offset 0.000 um (common) |
+| mirror_pfet_1to4_u2_w2_l1 | pfet, 1:4, 2 reference units of 2 x 2.0 / 1.0 um | PASS | PASS | PASS | 193.603 | centroid PASS, worst offset 0.000 um (common) |
+| cap_array_u4_2x4_s6 | 4 units in 2 x 4 halves of 6.0 um | PASS | PASS | PASS | 2414.43 | matching PASS, worst centroid 0.000 um |
+| cap_array_u4_2x4_s9 | 4 units in 2 x 4 halves of 9.0 um | PASS | PASS | PASS | 3882.51 | matching PASS, worst centroid 0.000 um |
+| cap_array_u4_2x4_s15 | 4 units in 2 x 4 halves of 15.0 um | PASS | PASS | PASS | 8414.91 | matching PASS, worst centroid 0.000 um |
+| cap_array_u8_4x4_s6 | 8 units in 4 x 4 halves of 6.0 um | PASS | PASS | PASS | 3630.33 | matching PASS, worst centroid 0.000 um |
+| cap_array_u8_4x4_s9 | 8 units in 4 x 4 halves of 9.0 um | PASS | PASS | PASS | 5834.61 | matching PASS, worst centroid 0.000 um |
+| cap_array_u8_4x4_s15 | 8 units in 4 x 4 halves of 15.0 um | PASS | PASS | PASS | 12638.6 | matching PASS, worst centroid 0.000 um |
 <!-- end of test cells -->
