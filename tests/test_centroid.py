@@ -72,7 +72,9 @@ def test_mirror_one_to_two_passes(tmp_path):
 
 def test_unequal_counts_fail_a_pair_only(tmp_path):
     _, text = check(make_case.Case(("dABABAd",)), tmp_path)
-    assert text == "count: GA (DA, S) has 6 gates and GB (DB, S) has 4"
+    assert text.splitlines() == ["count: GA (DA, S) has 6 gates and GB (DB, S) has 4",
+                                 "neighbours: no mirror exchanges GA (DA, S) and GB (DB, S), so they don't have the "
+                                 "same neighbours"]
     _, text = check(make_case.Case(("dABABAd",), family="mirror"), tmp_path, family="mirror")
     assert text == ""
 
@@ -130,6 +132,23 @@ def test_dummy_in_place_of_an_active_gate(tmp_path):
             "the vertical axis") in text
 
 
+def test_devices_apart_along_the_fingers_are_not_interdigitated(tmp_path):
+    # A over A, B over B in two rows is symmetric, but A and B sit a row apart along their fingers
+    result, text = check(make_case.Case(("dAAd", "dBBd")), tmp_path, expectation="interdigitated")
+    assert "centroid: GA (DA, S) lies 1.750 um from the centre along its fingers" in text
+    _, text = check(make_case.Case(("dAAd", "dBBd")), tmp_path, expectation="interdigitated", turn=True)
+    assert "um from the centre along its fingers" in text
+
+
+def test_one_row_abba_pair_has_unlike_neighbours(tmp_path):
+    # A's groups end the row beside the dummies and B's sit together in the middle
+    result, text = check(make_case.Case(("dABBAd",)), tmp_path)
+    assert [item.offset for item in result.devices] == [(0, 0), (0, 0)]
+    assert text == "neighbours: no mirror exchanges GA (DA, S) and GB (DB, S), so they don't have the same neighbours"
+    _, text = check(make_case.Case(("dABBAd",)), tmp_path, family="mirror")
+    assert text == ""
+
+
 # Judging the offsets
 
 @pytest.mark.parametrize("offset, fails", [(5, False), (6, True)])
@@ -137,7 +156,13 @@ def test_centroid_limit(offset, fails):
     for shift in ((offset, 0), (0, -offset), (-offset, offset)):
         found = centroid.judge([device("A", shift), device("B", (-shift[0], -shift[1]))], "pair", "common")
         assert bool(found) == fails
-        assert len(centroid.judge([device("A", shift), device("B", shift)], "pair", "interdigitated")) == 0
+
+        # Across the fingers an interdigitated pair may lie apart, along them it may not
+        across = [device("A", (shift[0] * 100, shift[1])), device("B", (-shift[0] * 100, -shift[1]))]
+        assert bool(centroid.judge(across, "pair", "interdigitated")) == (fails and shift[1] != 0)
+        turned = [centroid.Device(item.name, item.gates, 1.0, (0, 0), (item.offset[1], item.offset[0]), along=0)
+                  for item in across]
+        assert bool(centroid.judge(turned, "pair", "interdigitated")) == (fails and shift[1] != 0)
 
 
 @pytest.mark.parametrize("first, second, worst", [((300, 0), (0, -500), "B"), ((0, -500), (300, 0), "A")])

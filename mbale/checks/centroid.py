@@ -28,6 +28,7 @@ class Gate:
     box: db.Box
     dummy: bool
     device: str = None
+    along: int = 1       # the axis the finger runs along, 0 for x and 1 for y
 
 
 @dataclasses.dataclass
@@ -37,6 +38,7 @@ class Device:
     area: float
     centroid: tuple
     offset: tuple = (0.0, 0.0)
+    along: int = 1
 
     @property
     def spread(self):
@@ -164,12 +166,13 @@ def find_gates(layout, cell, l2n, layers, failures):
 
         # Compare nets by their labels, so that separate pads of one label count as one net. Only an active
         # gate's nets must be labelled, since a dummy's nets name no device.
+        along = 1 if "left" in points else 0
         if title(gate_net) in bodies or title(side_nets[0]) == title(side_nets[1]):
-            gates.append(Gate(extent, True))
+            gates.append(Gate(extent, True, along=along))
             continue
         gate_name = labelled(gate_net, "gate", extent)
         sides = tuple(sorted(labelled(net, "source/drain", extent) for net in side_nets))
-        gates.append(Gate(extent, False, f"{gate_name} ({sides[0]}, {sides[1]})"))
+        gates.append(Gate(extent, False, f"{gate_name} ({sides[0]}, {sides[1]})", along))
     return gates
 
 
@@ -184,7 +187,8 @@ def tally(gates):
         area = sum(gate.box.area() for gate in members)
         x = sum(gate.box.area() * (gate.box.left + gate.box.right) / 2 for gate in members) / area
         y = sum(gate.box.area() * (gate.box.bottom + gate.box.top) / 2 for gate in members) / area
-        devices.append(Device(name, members, area, (x, y)))
+        along = collections.Counter(gate.along for gate in members).most_common(1)[0][0]
+        devices.append(Device(name, members, area, (x, y), along=along))
     total = sum(device.area for device in devices)
     if not total:
         return devices, (0.0, 0.0)
@@ -196,8 +200,9 @@ def tally(gates):
 
 
 def symmetry(gates):
-    """Failures of the gates' mirror images about the vertical and horizontal lines through their middle."""
-    failures = []
+    """Failures of the gates' mirror images about the vertical and horizontal lines through their middle, and the
+    device that each device lands on about each axis."""
+    failures, maps = [], []
     whole = db.Box()
     for gate in gates:
         whole += gate.box
@@ -230,6 +235,7 @@ def symmetry(gates):
                 if target != chosen[device]:
                     failures.append(f"symmetry: the {device} gate at {place(gate.box)} lands on {target} about the "
                                     f"{axis}, where the other gates of {device} land on {chosen[device]}")
+        maps.append(chosen)
         sources = collections.defaultdict(list)
         for device, target in chosen.items():
             sources[target].append(device)
@@ -237,7 +243,15 @@ def symmetry(gates):
             if len(found) > 1:
                 together = "both" if len(found) == 2 else "all"
                 failures.append(f"symmetry: {' and '.join(found)} {together} land on {target} about the {axis}")
-    return failures
+    return failures, maps
+
+
+def neighbours(devices, maps):
+    """Failures of a pair whose devices no mirror exchanges, so that they can't have the same neighbours."""
+    if len(devices) != 2 or any(chosen.get(devices[0].name) == devices[1].name for chosen in maps):
+        return []
+    return [f"neighbours: no mirror exchanges {devices[0].name} and {devices[1].name}, so they don't have the same "
+            "neighbours"]
 
 
 def sizes(gates):
@@ -260,6 +274,13 @@ def judge(devices, family, expectation):
             if round(device.spread, 6) > CENTROID_LIMIT:
                 failures.append(f"centroid: {device.name} lies ({um(device.offset[0])}, {um(device.offset[1])}) um "
                                 f"from the centre, more than {um(CENTROID_LIMIT)} um on an axis")
+    if expectation == "interdigitated":
+        # The devices may sit apart across their fingers only, never along them
+        for device in devices:
+            shift = device.offset[device.along]
+            if round(abs(shift), 6) > CENTROID_LIMIT:
+                failures.append(f"centroid: {device.name} lies {um(shift)} um from the centre along its fingers, "
+                                f"more than {um(CENTROID_LIMIT)} um")
     if not devices:
         failures.append("devices: no active gate")
     elif family == "pair" and len(devices) != 2:
@@ -290,7 +311,10 @@ def check_layout(path, family, expectation, cell=None):
     if not gates and not failures:
         raise CheckError(f"{path}: {top.name} holds no gate")
     devices, centre = tally(gates)
-    failures += symmetry(gates) + sizes(gates) + judge(devices, family, expectation)
+    mirrored, maps = symmetry(gates)
+    failures += mirrored + sizes(gates) + judge(devices, family, expectation)
+    if family == "pair":
+        failures += neighbours(devices, maps)
     return Result(Path(path).stem, family, expectation, gates, devices, centre, failures, worst(devices))
 
 

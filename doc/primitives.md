@@ -90,8 +90,8 @@ Each unit is two square half-units of `side` µm of capm, placed point-symmetric
 | Cell | Must hold |
 |---|---|
 | `ABBA` pair, mirror | symmetry, and every device's offset within 5 nm on both axes |
-| `ABAB` pair | symmetry only; the offset of each device is half a group pitch along the row, A to the left |
-| every pair | both devices with the same count and size of gates |
+| `ABAB` pair | symmetry, and every device's offset along its fingers within 5 nm; across them each device lies half a group pitch off the centre, A to the left |
+| every pair | both devices with the same count and size of gates, and a mirror line that exchanges them, so that they have the same neighbours |
 
 For the smallest `ABAB` pair the group pitch is 2 × (0.15 + 0.33) = 0.96 µm, so A lies 0.48 µm left of the centre and B 0.48 µm right of it. A test compares this with the check. `make check-layout` runs the layout matching check, described in the guide "Layout matching check", on the capacitor array test cells as well as on DAC1.
 
@@ -101,7 +101,7 @@ These weaknesses of the centroid check are known:
 - Only gates are mirrored. Contacts, metal, diffusion ends and well edges are not compared.
 - A drawing that is symmetric only under a half turn, with centroids that match, fails.
 - A dummy is recognised only by its gate on a tap's net or its two sides on one net, so a dummy tied to a body outside the cell counts as a device.
-- For an `ABAB` pair the offsets are reported and not compared with half a group pitch.
+- For an `ABAB` pair the offset across the fingers is reported and not compared with half a group pitch.
 - There is no drawn case of a symmetric cell whose offset lies just past 5 nm; the limit is tested on the judging function alone.
 
 ## Test cells
