@@ -1,11 +1,12 @@
 """Rows of matched MOS fingers"""
 
 import dataclasses
+import math
 
 import klayout.db as db
 
 from ..devices import mos
-from ..tech import LABELS, LAYERS, LayoutError, nm, rule_nm
+from ..tech import LABELS, LAYERS, RULES, LayoutError, nm, rule_nm
 from . import guard_ring
 
 DUMMY = None          # gate net of a dummy finger, which goes to the body
@@ -94,6 +95,7 @@ def draw_row(layout, name, kind, width, length, gates, slots, body):
     if kind == "pfet":
         around = cell.bbox_per_layer(layout.layer(*LAYERS["diff"])) + cell.bbox_per_layer(layout.layer(*LAYERS["tap"]))
         shapes["nwell"].insert(around.enlarged(rule_nm("difftap.8"), rule_nm("difftap.8")))
+
     poly_side, poly_end = rule_nm("licon.8"), rule_nm("licon.8a")
     li_end = rule_nm("li.5") + 20
     strap = via + 2 * rule_nm("via.4a")
@@ -103,10 +105,11 @@ def draw_row(layout, name, kind, width, length, gates, slots, body):
     nets = [body if net is DUMMY else net for net in gates]
     order = list(dict.fromkeys(nets))
     first = pad_y + licon + rule_nm("m1.5") + BAR_SPACE
-    bars = {net: first + index * (BAR + BAR_SPACE) for index, net in enumerate(order)}
     left, right = drawn.diff.left - mos.BAR_END, drawn.diff.right + mos.BAR_END
-    for net, bottom in bars.items():
-        shapes["met2"].insert(db.Box(left, bottom, right, bottom + BAR))
+    bars = {net: db.Box(left, first + index * (BAR + BAR_SPACE), right, first + index * (BAR + BAR_SPACE) + BAR)
+            for index, net in enumerate(order)}
+    for bar in bars.values():
+        shapes["met2"].insert(bar)
 
     # Poly contact and met1 strap on every finger
     for finger, net in zip(drawn.gates, nets):
@@ -120,7 +123,7 @@ def draw_row(layout, name, kind, width, length, gates, slots, body):
         shapes["licon"].insert(cut)
         shapes["li1"].insert(cut.enlarged(0, li_end))
         shapes["mcon"].insert(db.Box(middle - mcon // 2, pad_y, middle + mcon // 2, pad_y + mcon))
-        bar_middle = bars[net] + BAR // 2
+        bar_middle = bars[net].center().y
         shapes["met1"].insert(db.Box(middle - strap // 2, pad_y - rule_nm("m1.5"), middle + strap // 2,
                                      bar_middle + via // 2 + rule_nm("via.5a")))
         shapes["via"].insert(db.Box(middle - via // 2, bar_middle - via // 2, middle + via // 2, bar_middle + via // 2))
@@ -134,8 +137,8 @@ def draw_row(layout, name, kind, width, length, gates, slots, body):
     pieces = {}
     for net, (metal, box) in drawn.pins.items():
         pieces.setdefault(body if net == "B" else net, []).append((metal, box))
-    for net, bottom in bars.items():
-        pieces.setdefault(net, []).append(("met2", db.Box(left, bottom, right, bottom + BAR)))
+    for net, bar in bars.items():
+        pieces.setdefault(net, []).append(("met2", bar))
     return Row(drawn, nets, list(slots), pieces)
 
 
@@ -176,7 +179,7 @@ def risers(layout, cell, rows, order):
         low, high = spans[net]
         reach = via2 // 2 + rule_nm("via2.5")
         box = db.Box(xs[net] - riser // 2, low - reach, xs[net] + riser // 2, high + reach)
-        least = rule_nm("m3.6") * 1000 // box.width() + 1
+        least = math.ceil(RULES["m3.6"] * 1e6 / box.width())
         if box.height() < least:
             grow = (least - box.height() + 1) // 2
             box = box.enlarged(0, grow + -grow % 5)
