@@ -1,7 +1,7 @@
 # MBALE build and sign-off
 
 PYTHON ?= python3
-CONFIGS := signoff/dac1.toml signoff/dac1_rc.toml
+CONFIGS := signoff/dac1.toml signoff/dac1_rc.toml signoff/dac2.toml
 BESIDE := signoff/primitives.toml
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
@@ -37,7 +37,7 @@ check-centroid: gds
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# The primitive test cells run beside the DAC1 configs, sharing the cores, and print when both are done
+# The primitive test cells run beside the DAC configs, sharing the cores, and print when all are done
 signoff: gds rtl
 	@status=0; \
 	( start=$$(date +%s); signoff run $(BESIDE) > build/beside.txt 2>&1; code=$$?; \

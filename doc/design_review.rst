@@ -307,7 +307,9 @@ part, and its row stays in ``signoff/pending`` until it runs.
        tolerance of case 26 doubled the time of a ``units`` run, and the
        ``dac1`` run now takes about 37 minutes on two cores, about 75
        processor-minutes, so the 40 are missed again. That bound is listed
-       in ``signoff/pending``.
+       in ``signoff/pending``. The ``dac2`` run, on the netlist with wire
+       resistance, took 51 processor-minutes on eight cores (DAC2
+       datasheet, Sign-off).
      - The ``.ci/run`` time under ``taskset -c 0,1`` and the processor
        time of ``signoff run signoff/dac1.toml``, in the DAC1 datasheet,
        Sign-off.

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .blocks import dac1
+from .blocks import dac1, dac2
 
-CELLS = {"dac1_array": dac1.dac1_array, "dac1": dac1.dac1}
+CELLS = {"dac1_array": dac1.dac1_array, "dac1": dac1.dac1, "dac2_array": dac2.dac2_array, "dac2": dac2.dac2}
 
 
 def build(name, folder):

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from mbale import tech
-from mbale.blocks import dac1
+from mbale.blocks import dac1, dac2
 from mbale.devices import mim
 from mbale.primitives import cap_array
 
@@ -242,3 +242,47 @@ def test_dac1_no_vtop_over_a_dummy(array):
     assert (vtop & db.Region(array.dummies)).is_empty()
     tiles = metal5.interacting(db.Region(array.dummies))
     assert tiles.count() == len(array.dummies)
+
+
+# The DAC2 array, of DAC1's units
+
+@pytest.fixture(scope="module")
+def array2():
+    layout = fresh()
+    drawn = dac2.dac2_array(layout)
+    yield drawn
+    del layout
+
+
+def test_dac2_units_are_dac1_units(array, array2):
+    assert array2.unit_farads == array.unit_farads
+    assert {(box.width(), box.height()) for pair in array2.halves.values() for box in pair} == {(22250, 22250)}
+
+
+def test_dac2_centroids_at_the_centre(array2):
+    test_dac1_centroids_at_the_centre(array2)
+
+
+def test_dac2_ring_is_full(array2):
+    boxes = [box for pair in array2.halves.values() for box in pair] + array2.dummies
+    assert len(array2.halves) == 4 and len(array2.dummies) == 6 * 4 - 8
+    columns = sorted({box.left for box in boxes})
+    rows = sorted({box.bottom for box in boxes})
+    assert (len(columns), len(rows)) == (6, 4)
+    assert {(box.left, box.bottom) for box in boxes} == {(x, y) for x in columns for y in rows}
+
+
+def test_dac2_ports_labelled(array2):
+    assert set(array2.pins) == {"VTOP", "VSS", *(f"BOT{unit}" for unit in range(4))}
+
+
+def test_dac2_routes_stay_clear_of_vtop(array2):
+    test_dac1_routes_stay_clear_of_vtop(array2)
+
+
+def test_dac2_every_slot_has_the_same_metal_above_its_capm(array2):
+    test_dac1_every_slot_has_the_same_metal_above_its_capm(array2)
+
+
+def test_dac2_no_vtop_over_a_dummy(array2):
+    test_dac1_no_vtop_over_a_dummy(array2)

@@ -30,7 +30,7 @@ def kinds(text):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    for name in ("dac1_array", "dac1"):
+    for name in ("dac1_array", "dac1", "dac2_array", "dac2"):
         build.build(name, folder)
     return folder
 
@@ -42,8 +42,9 @@ def test_built_arrays_pass(built, capsys):
     out = capsys.readouterr().out
     assert "dac1_array.gds dac1_array: PASS" in out
     assert "dac1.gds dac1: PASS" in out
-    assert "dac2_array: not checked, DAC2 is not built yet" in out
-    assert out.rstrip().endswith("check-layout: 2 arrays passed, 0 failed")
+    assert "dac2_array.gds dac2_array: PASS" in out
+    assert "dac2.gds dac2: PASS" in out
+    assert out.rstrip().endswith("check-layout: 4 arrays passed, 0 failed")
 
 
 def test_built_array_figures(built):
@@ -59,8 +60,9 @@ def test_folder_without_a_built_array_fails(built, tmp_path, capsys):
     shutil.copy(built / "dac1_array.gds", tmp_path)
     assert matching.main(["--folder", str(tmp_path)]) == 1
     out = capsys.readouterr().out
-    assert "cannot check" in out and "dac1.gds: no such file" in out
-    assert "check-layout: 1 arrays passed, 1 failed" in out
+    for name in ("dac1", "dac2_array", "dac2"):
+        assert f"cannot check {tmp_path / name}.gds: no such file" in out
+    assert "check-layout: 1 arrays passed, 3 failed" in out
 
 
 # A small array drawn right
@@ -532,13 +534,13 @@ def test_other_supply_names(tmp_path):
 def test_test_cell_arrays_pass_and_a_missing_one_fails(built, tmp_path, capsys):
     from mbale import testcells
     testcells.build(tmp_path)
-    for name in ("dac1_array", "dac1"):
+    for name, *_ in matching.BUILT:
         shutil.copy(built / f"{name}.gds", tmp_path)
     assert matching.main(["--folder", str(tmp_path), "--test-cells"]) == 0
     out = capsys.readouterr().out
     for name, units in testcells.cap_cells():
         assert f"{name}.gds {name}: {units} units" in out and f"{name}.gds {name}: PASS" in out
-    assert out.rstrip().endswith(f"check-layout: {2 + len(testcells.cap_cells())} arrays passed, 0 failed")
+    assert out.rstrip().endswith(f"check-layout: {4 + len(testcells.cap_cells())} arrays passed, 0 failed")
 
     (tmp_path / "cap_array_u8_4x4_s9.gds").unlink()
     assert matching.main(["--folder", str(tmp_path), "--test-cells"]) == 1

@@ -34,8 +34,8 @@ def scale(path, index, factor=None, add=None):
     path.write_text("".join(f" {index}  {value} \n" for index, value in table))
 
 
-def figures(folder, capsys):
-    status = unit_model.main([str(folder)])
+def figures(folder, capsys, *options):
+    status = unit_model.main([*options, str(folder)])
     output = capsys.readouterr().out
     print(output)
     return status, {name: float(value) for name, value in FIGURE.findall(output)}
@@ -278,3 +278,122 @@ def test_datasheet_table_by_hand(tmp_path, capsys):
     assert found["code_linearity_ppm"] == pytest.approx(92.70, abs=0.02)
     assert found["code_endpoint_ppm"] == pytest.approx(84.78, abs=0.02)
     assert "worst code 6 " in capsys.readouterr().out
+
+
+# Four units, as DAC2 runs the post script
+
+FOUR = CASE / "dac2"
+
+
+def four_case(tmp_path):
+    folder = tmp_path / "dac2"
+    shutil.copytree(FOUR, folder)
+    return folder
+
+
+def table(output, header, count):
+    """The count rows under a printed table header, as numbers."""
+    lines = output.splitlines()
+    start = lines.index(header) + 1
+    return [[float(value) for value in line.split()] for line in lines[start:start + count]], lines[start + count]
+
+
+def resize(path, count):
+    """Cut a charge file to count rows, or repeat its last charge to fill it."""
+    kept = rows(path)[:count]
+    kept += [[str(index), kept[-1][1]] for index in range(len(kept), count)]
+    path.write_text("".join(f" {index}  {value} \n" for index, value in kept))
+
+
+def test_four_units_by_hand(tmp_path, capsys):
+    status, found = figures(four_case(tmp_path), capsys, "--units", "4")
+    assert status == 0
+    output = capsys.readouterr().out
+
+    # Model: 2 * 2.0 fF/um2 * (9.85 + 0.15)^2 = 400 fF of MIM and 1 fF to VTOP, 401 fF a unit at 1 V, and
+    # 0.5 fF more to VX on unit 3. Less the 0.5 fC code-0 charge the units read 401.401, 400.198, 401.000 and
+    # 401.9015 fC, which is +1000, -2000, 0 and +1000 ppm.
+    units, after = table(output, "unit    model_fc  measured_fc  error_ppm", 4)
+    assert [row[0] for row in units] == [0, 1, 2, 3]
+    assert [row[1] for row in units] == pytest.approx([401.0, 401.0, 401.0, 401.5])
+    assert [row[3] for row in units] == pytest.approx([1000.0, -2000.0, 0.0, 1000.0], abs=0.05)
+    assert after.startswith("code ")
+    assert found["model_error_pct"] == pytest.approx(-0.2, rel=1e-6)
+    assert found["offset_fc"] == pytest.approx(0.5)
+
+    # Codes 0 to 4 lie 0, 0.1, 0.8, 0.1 and -0.4 fC off their sums. The line through codes 0 and 4 falls
+    # 0.1 fC a code, which leaves 0, 0.2, 1.0, 0.4 and 0 fC. Full scale is 1604.6005 - 0.5 = 1604.1005 fC,
+    # so code 2 is 1.0 / 1604.1005 = 623.40 ppm off. Against the end-point line (401.025 fC a code) code 1
+    # is 401.501 - 401.025 = 0.476 fC, or 296.66 ppm.
+    codes, after = table(output, "code    charge_fc  deviation_fc  linearity_ppm  endpoint_ppm", 5)
+    assert [row[0] for row in codes] == [0, 1, 2, 3, 4]
+    assert [row[3] for row in codes] == pytest.approx([0.0, 124.68, 623.40, 249.36, 0.0], abs=0.01)
+    assert after.startswith("offset_fc = ")
+    assert found["code_deviation_fc"] == pytest.approx(0.8, abs=1e-4)
+    assert found["code_linearity_ppm"] == pytest.approx(623.40, abs=0.01)
+    assert found["code_endpoint_ppm"] == pytest.approx(296.66, abs=0.01)
+    assert "worst unit 1, worst code 2 at +623.402 ppm" in output
+
+    # The PH2 codes of the case lie on their sums
+    assert found["ph2_code_deviation_fc"] == pytest.approx(0, abs=1e-4)
+
+
+def test_four_units_from_signoff_dir(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(four_case(tmp_path)))
+    assert unit_model.main(["--units", "4"]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert "code_linearity_ppm = 623.402" in output
+
+
+def test_twelve_units_by_name_print_the_same(tmp_path, capsys):
+    folder = case(tmp_path)
+    scale(folder / "codes.txt", 6, add=0.37)
+    assert unit_model.main([str(folder)]) == 0
+    default = capsys.readouterr().out
+    assert unit_model.main(["--units", "12", str(folder)]) == 0
+    assert capsys.readouterr().out == default
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_four_units_need_four_unit_rows(tmp_path, capsys, count):
+    folder = four_case(tmp_path)
+    resize(folder / "units.txt", count)
+    assert figures(folder, capsys, "--units", "4")[0] == 2
+    assert f"holds {count} rows, expected 4" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("count", [4, 6, 13])
+def test_four_units_need_five_code_rows(tmp_path, capsys, count):
+    folder = four_case(tmp_path)
+    resize(folder / "codes.txt", count)
+    assert figures(folder, capsys, "--units", "4")[0] == 2
+    assert f"holds {count} rows, expected 5" in capsys.readouterr().out
+
+
+def test_four_units_refuse_a_mim_to_bot4(tmp_path, capsys):
+    folder = four_case(tmp_path)
+    cells = folder / "cells.spice"
+    extra = "X99 vtop bot4 sky130_fd_pr__cap_mim_m3_1 l=9.85 w=9.85\n"
+    cells.write_text(cells.read_text().replace(".ends dac2", extra + ".ends dac2"))
+    assert figures(folder, capsys, "--units", "4")[0] == 2
+    assert "to bot4, past the 4 units" in capsys.readouterr().out
+
+
+def test_four_units_need_a_bot3_mim(tmp_path, capsys):
+    folder = four_case(tmp_path)
+    cells = folder / "cells.spice"
+    kept = [line for line in cells.read_text().splitlines() if not re.search(r"\bbot3 sky130", line)]
+    cells.write_text("\n".join(kept) + "\n")
+    assert figures(folder, capsys, "--units", "4")[0] == 2
+    assert "no MIM from vtop to bot3" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["1", "0", "x"])
+def test_unit_count_is_refused(tmp_path, capsys, text):
+    with pytest.raises(SystemExit) as stop:
+        unit_model.main(["--units", text, str(four_case(tmp_path))])
+    assert stop.value.code != 0
+    error = capsys.readouterr().err
+    print(error)
+    assert f"argument --units: '{text}' is not a whole number of 2 or more" in error

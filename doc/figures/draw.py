@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-from mbale.blocks import dac1
+from mbale.blocks import dac1, dac2
 from mbale.primitives import cap_array, mirror, pair
 
 # Layers drawn, bottom to top, as (layer/datatype, colour, stipple)
@@ -72,11 +72,21 @@ def main(folder):
     layout.dbu = 0.001
     block = dac1.dac1(layout)
     box = block.cell.dbbox()
+    dac1_width = box.width()
     picture(layout, block.cell, (box.left, box.bottom, box.right, box.top), Path(folder) / "dac1.png")
     picture(layout, block.cell, (1, -36, 37, -16), Path(folder) / "dac1_switches.png")
 
     # Top-plate switches and their local gates at the top right
     picture(layout, block.cell, (158, 140, 200, 156), Path(folder) / "dac1_top_switches.png")
+
+    # Whole DAC2, at the same scale as DAC1
+    layout = db.Layout()
+    layout.dbu = 0.001
+    block = dac2.dac2(layout)
+    box = block.cell.dbbox()
+    height = round(900 * box.height() / dac1_width)
+    picture(layout, block.cell, (box.left, box.bottom, box.right, box.top), Path(folder) / "dac2.png",
+            size=(round(900 * box.width() / dac1_width), height))
 
     # Primitives, each whole
     primitives = [

@@ -31,8 +31,9 @@ TOP_METALS = ("capm", "met4", "met5")
 BUILT = (
     ("dac1_array", "dac1_array", 1, 12, False),
     ("dac1", "dac1", 1, 12, True),
+    ("dac2_array", "dac2_array", 1, 4, False),
+    ("dac2", "dac2", 1, 4, True),
 )
-NOT_BUILT = {"dac2_array": "DAC2 is not built yet"}
 
 
 class CheckError(Exception):
@@ -528,9 +529,6 @@ def main(argv=None):
                 failed += 1
             else:
                 passed += 1
-    if not arguments.gds:
-        for name, reason in NOT_BUILT.items():
-            print(f"{name}: not checked, {reason}")
     print(f"check-layout: {passed} arrays passed, {failed} failed")
     if failed:
         print("check-layout failed")

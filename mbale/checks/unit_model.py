@@ -1,5 +1,6 @@
 """Unit charges against the MIM model"""
 
+import argparse
 import dataclasses
 import math
 import re
@@ -9,10 +10,13 @@ from pathlib import Path
 from ..tech import MIM_CORNERS
 from ..theory import DESIGN_VREFN, DESIGN_VREFP
 from . import run_folder, widest
-from .coupling import NetlistError, element_nodes, net_of, parse_value, read_cell, read_lines
+from .coupling import NetlistError, element_nodes, net_of, parse_value, read_cell, read_lines, unit_count
 
 UNITS = 12
 CODES = UNITS + 1
+PROG = "python3 -m mbale.checks.unit_model"
+DESCRIPTION = ("Compares the unit charges of a units run with 2 Ca (w + dw)(l + dw) plus each unit's wiring. "
+               f"Give --units N for an array of N units (default {UNITS}).")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 TOP, VX = "vtop", "VX"
 CAP_FILE = re.compile(r"parameters_cap_(nom|high|low)\.spice")
@@ -55,7 +59,7 @@ def cap_corner(deck):
     return CAP_CORNER[found.pop()]
 
 
-def mim_farads(cells, corner):
+def mim_farads(cells, corner, units=UNITS):
     """Model capacitance of the MIMs between VTOP and each unit's bottom plate, by unit."""
     area_farads, delta = MIM_CORNERS[corner]
     farads = {}
@@ -72,27 +76,27 @@ def mim_farads(cells, corner):
             continue
         unit = int(bottoms[0][3:])
         farads[unit] = farads.get(unit, 0.0) + area_farads * (sizes["w"] + delta) * (sizes["l"] + delta)
-    beyond = sorted(unit for unit in farads if unit >= UNITS)
+    beyond = sorted(unit for unit in farads if unit >= units)
     if beyond:
-        raise ChargeError(f"{cells} has a MIM from {TOP} to bot{beyond[0]}, past the {UNITS} units")
-    missing = [unit for unit in range(UNITS) if unit not in farads]
+        raise ChargeError(f"{cells} has a MIM from {TOP} to bot{beyond[0]}, past the {units} units")
+    missing = [unit for unit in range(units) if unit not in farads]
     if missing:
         raise ChargeError(f"{cells} has no MIM from {TOP} to bot{missing[0]}")
     return farads
 
 
-def compare(folder):
+def compare(folder, count=UNITS):
     folder = Path(folder)
     corner = cap_corner(folder / "run.sp")
-    mims = mim_farads(folder / "cells.spice", corner)
+    mims = mim_farads(folder / "cells.spice", corner, count)
     _, _, _, between = read_cell(folder / "cells.spice")
-    units = read_charges(folder / "units.txt", UNITS)
-    codes = read_charges(folder / "codes.txt", CODES)
+    units = read_charges(folder / "units.txt", count)
+    codes = read_charges(folder / "codes.txt", count + 1)
 
     # Model of each unit, with its wiring to VTOP and to VX, in fC
     step = DESIGN_VREFP - DESIGN_VREFN
     model = []
-    for unit in range(UNITS):
+    for unit in range(count):
         wiring = sum(between.get(frozenset((f"bot{unit}", net)), 0.0) for net in (TOP, VX))
         model.append(1e15 * step * (mims[unit] + wiring))
 
@@ -104,7 +108,8 @@ def compare(folder):
     deviations = code_deviations(units, codes)
 
     # The same before the VX switch opens at the end of PH2
-    ph2 = code_deviations(read_charges(folder / "ph2_units.txt", UNITS), read_charges(folder / "ph2_codes.txt", CODES))
+    ph2 = code_deviations(read_charges(folder / "ph2_units.txt", count),
+                          read_charges(folder / "ph2_codes.txt", count + 1))
     return Comparison(corner, model, weights, errors, worst, deviations[widest(deviations)], ph2[widest(ph2)], offset,
                       units, codes)
 
@@ -126,7 +131,7 @@ class Comparison:
 
 
 def full_scale(codes):
-    """Q(12) - Q(0), which must be positive."""
+    """Q(N) - Q(0) of N units, which must be positive."""
     full = codes[-1] - codes[0]
     if not full > 0:
         raise ChargeError(f"the full-scale charge is {full:.4g} fC, not positive")
@@ -141,13 +146,13 @@ def off_line(values):
 
 def code_linearity(units, codes):
     """Each code's deviation from the sum of its units, less the straight line through the deviations of codes 0
-    and 12, in ppm of the full-scale charge Q(12) - Q(0). The line is a gain error of every unit alike."""
+    and N, in ppm of the full-scale charge Q(N) - Q(0). The line is a gain error of every unit alike."""
     full = full_scale(codes)
     return [1e6 * value / full for value in off_line(code_deviations(units, codes))]
 
 
 def endpoint_linearity(codes):
-    """Each code charge against the line through codes 0 and 12, in ppm of the full-scale charge. It holds the
+    """Each code charge against the line through codes 0 and N, in ppm of the full-scale charge. It holds the
     mismatch of the units in the bench's fixed order as well as any charge that depends on the code alone."""
     full = full_scale(codes)
     return [1e6 * value / full for value in off_line(codes)]
@@ -156,15 +161,18 @@ def endpoint_linearity(codes):
 def code_deviations(units, codes):
     """Each code's charge less the code-0 charge and less its units 0 to n - 1, each without the code-0 charge."""
     offset = codes[0]
-    return [codes[code] - offset - sum(charge - offset for charge in units[:code]) for code in range(CODES)]
+    return [codes[code] - offset - sum(charge - offset for charge in units[:code]) for code in range(len(codes))]
 
 
 def main(argv=None):
-    folder = run_folder("python3 -m mbale.checks.unit_model",
-                        "Compares the unit charges of a units run with 2 Ca (w + dw)(l + dw) plus each unit's wiring.", argv)
+    # Take --units first and leave the folder to run_folder
+    options = argparse.ArgumentParser(prog=PROG, usage="%(prog)s [-h] [--units N] [folder]", add_help=False)
+    options.add_argument("--units", type=unit_count, default=UNITS, metavar="N")
+    arguments, rest = options.parse_known_args(argv)
+    folder = run_folder(PROG, DESCRIPTION, rest)
 
     try:
-        found = compare(folder)
+        found = compare(folder, arguments.units)
         linearity = code_linearity(found.units, found.codes)
         endpoint = endpoint_linearity(found.codes)
     except (ChargeError, NetlistError) as error:
@@ -174,11 +182,11 @@ def main(argv=None):
     # Print one row per unit and per code, then the figures
     print(f"capacitor corner {found.corner}")
     print(f"{'unit':>4}  {'model_fc':>10}  {'measured_fc':>11}  {'error_ppm':>9}")
-    for unit in range(UNITS):
+    for unit in range(arguments.units):
         print(f"{unit:>4}  {found.model[unit]:10.3f}  {found.weights[unit]:11.3f}  {1e6 * found.errors[unit]:9.1f}")
     deviations = code_deviations(found.units, found.codes)
     print(f"{'code':>4}  {'charge_fc':>11}  {'deviation_fc':>12}  {'linearity_ppm':>13}  {'endpoint_ppm':>12}")
-    for code in range(CODES):
+    for code in range(arguments.units + 1):
         print(f"{code:>4}  {found.codes[code]:11.3f}  {deviations[code]:12.4f}  {linearity[code]:13.2f}  "
               f"{endpoint[code]:12.2f}")
     worst_code = widest(linearity)

@@ -1,4 +1,4 @@
-"""DAC1 block layout"""
+"""DAC1 and DAC2 block layouts"""
 
 import re
 from pathlib import Path
@@ -6,24 +6,29 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from mbale.blocks import dac1
+from mbale.blocks import dac1, dac2
+from mbale.primitives import dac_switches
 from mbale.tech import LABELS, LAYERS
 
-SCHEMATIC = Path(__file__).resolve().parent.parent / "schematic" / "dac1.spice"
+SCHEMATICS = Path(__file__).resolve().parent.parent / "schematic"
+BLOCKS = {"dac1": (dac1.dac1, dac1.UNITS), "dac2": (dac2.dac2, dac2.UNITS)}
 
 
-@pytest.fixture(scope="module")
-def block():
+@pytest.fixture(scope="module", params=sorted(BLOCKS))
+def block(request):
+    """(layout, drawn block, its name, its unit count), for DAC1 and DAC2 in turn."""
     layout = db.Layout()
     layout.dbu = 0.001
-    return layout, dac1.dac1(layout)
+    draw, units = BLOCKS[request.param]
+    return layout, draw(layout), request.param, units
 
 
-def subckt(name):
-    """Ports and device lines of one subckt of the hand-written schematic."""
-    text = SCHEMATIC.read_text()
+def subckt(name, schematic="dac1"):
+    """Ports and device lines of one subckt of a hand-written schematic."""
+    path = SCHEMATICS / f"{schematic}.spice"
+    text = path.read_text()
     body = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text, re.M | re.S)
-    assert body, f"no subckt {name} in {SCHEMATIC}"
+    assert body, f"no subckt {name} in {path}"
     devices = {}
     for line in body.group(2).splitlines():
         if line.startswith("M"):
@@ -43,8 +48,8 @@ def fingers(layout, cell, diff):
 # Ports
 
 def test_every_schematic_port_is_labelled_in_the_top_cell(block):
-    layout, drawn = block
-    ports, _ = subckt("dac1")
+    layout, drawn, name, _ = block
+    ports, _ = subckt(name, name)
     labels = set()
     for metal in LABELS.values():
         labels |= {shape.text.string for shape in drawn.cell.shapes(layout.layer(*metal)).each() if shape.is_text()}
@@ -52,7 +57,7 @@ def test_every_schematic_port_is_labelled_in_the_top_cell(block):
 
 
 def test_no_cell_below_the_top_carries_a_label(block):
-    layout, drawn = block
+    layout, drawn, _, _ = block
     for index in drawn.cell.called_cells():
         child = layout.cell(index)
         for metal in LABELS.values():
@@ -62,35 +67,40 @@ def test_no_cell_below_the_top_carries_a_label(block):
 # Switches
 
 def test_switches_follow_unit_order_below_the_array(block):
-    _, drawn = block
-    lefts = [drawn.switches[unit][0].left for unit in range(dac1.UNITS)]
-    assert lefts == sorted(lefts) and len(set(lefts)) == dac1.UNITS
-    lowest = min(drawn.array.pins[f"BOT{unit}"][1].bottom for unit in range(dac1.UNITS))
+    _, drawn, _, units = block
+    lefts = [drawn.switches[unit][0].left for unit in range(units)]
+    assert lefts == sorted(lefts) and len(set(lefts)) == units == len(drawn.switches)
+    lowest = min(drawn.array.pins[f"BOT{unit}"][1].bottom for unit in range(units))
     assert all(max(p.top, n.top) < lowest for p, n in drawn.switches.values())
 
 
 @pytest.mark.parametrize("side, device", [(0, "MP"), (1, "MN")])
 def test_every_bottom_plate_switch_has_the_schematic_fingers_and_width(block, side, device):
-    layout, drawn = block
+    layout, drawn, _, units = block
     width, length, count = subckt("dac1_switch")[1][device]
-    for unit in range(dac1.UNITS):
+    for unit in range(units):
         found, total, lengths = fingers(layout, drawn.cell, drawn.switches[unit][side])
         assert (found, total, lengths) == (count, round(width * 1000), {round(length * 1000)}), f"unit {unit}"
 
 
-TOP_SWITCHES = (("MRESET", dac1.RESET_SWITCH), ("MBOOSTT", dac1.BOOST_SWITCH), ("MBOOSTX", dac1.BOOST_SWITCH),
-                ("MHOLD", dac1.HOLD_SWITCH), ("MDUMP", dac1.DUMP_SWITCH), ("MDUMPD", dac1.DUMMY_SWITCH))
+def top_switches(block_name):
+    """(schematic name, drawn size) of every top-plate switch; DAC2 sizes three of them its own way."""
+    sizes = dac2 if block_name == "dac2" else dac_switches
+    return (("MRESET", sizes.RESET_SWITCH), ("MBOOSTT", dac_switches.BOOST_SWITCH),
+            ("MBOOSTX", dac_switches.BOOST_SWITCH), ("MHOLD", dac_switches.HOLD_SWITCH),
+            ("MDUMP", sizes.DUMP_SWITCH), ("MDUMPD", sizes.DUMMY_SWITCH))
 
 
 def test_top_plate_switches_have_the_schematic_fingers_and_width(block):
-    layout, drawn = block
-    _, devices = subckt("dac1")
+    layout, drawn, block_name, _ = block
+    _, devices = subckt(block_name, block_name)
     diff = db.Region(drawn.cell.begin_shapes_rec(layout.layer(*LAYERS["diff"]))).merged()
     boxes = [polygon.bbox() for polygon in diff.each()]
-    for name, size in TOP_SWITCHES:
+    switches = top_switches(block_name)
+    for name, size in switches:
         width, length, count = size
         assert devices[name] == (width * count, length, count), name
-        alike = sum(1 for other, other_size in TOP_SWITCHES if other_size == size)
+        alike = sum(1 for other, other_size in switches if other_size == size)
         wide = [box for box in boxes if box.height() == round(width * 1000)
                 and fingers(layout, drawn.cell, box)[0] == count]
         assert len(wide) == alike, name
@@ -99,9 +109,9 @@ def test_top_plate_switches_have_the_schematic_fingers_and_width(block):
 
 
 def test_delay_capacitor_matches_the_schematic(block):
-    layout, drawn = block
+    layout, drawn, _, _ = block
     _, devices = subckt("dac1_one_shot")
-    width, length = dac1.DELAY_CAP
+    width, length = dac_switches.DELAY_CAP
     assert devices["MC"] == (width, length, 1)
     diff = db.Region(drawn.cell.begin_shapes_rec(layout.layer(*LAYERS["diff"]))).merged()
     found = [polygon.bbox() for polygon in diff.each() if polygon.bbox().height() == round(width * 1000)]
@@ -111,14 +121,14 @@ def test_delay_capacitor_matches_the_schematic(block):
 
 def test_delay_inverter_matches_the_schematic():
     _, devices = subckt("dac1_inv_delay")
-    options = dac1.DELAY_INVERTER
+    options = dac_switches.DELAY_INVERTER
     assert devices["MN"] == (options["n_width"], options["length"], 1)
     assert devices["MP"] == (options["p_width"], options["length"], 1)
 
 
 def test_switch_sizes_match_the_schematic():
     _, devices = subckt("dac1_switch")
-    for name, size in (("MP", dac1.VREFP_SWITCH), ("MN", dac1.VREFN_SWITCH)):
+    for name, size in (("MP", dac_switches.VREFP_SWITCH), ("MN", dac_switches.VREFN_SWITCH)):
         width, length, count = size
         assert devices[name] == (width * count, length, count)
 
@@ -126,7 +136,7 @@ def test_switch_sizes_match_the_schematic():
 # Guard ring
 
 def test_ring_encloses_everything_else(block):
-    _, drawn = block
+    _, drawn, _, _ = block
     ring = drawn.ring
     for instance in drawn.cell.each_inst():
         if instance.cell.name != ring.cell.name:

@@ -1,0 +1,3 @@
+* run at tt
+.include /kit/continuous/parameters_cap_nom.spice
+.include cells.spice

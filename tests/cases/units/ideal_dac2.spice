@@ -1,0 +1,31 @@
+* Ideal DAC2 stand-in
+* Linear capacitors and ideal switches in place of the drawn dac2, with its
+* ports and switch logic, for the tests of the DAC2 benches. The test sets
+* cap0 to cap3, rise0 to rise3 (series resistance of each VREFP switch) and
+* top (series resistance of both top-plate switches).
+.model ideal sw vt=0.9 vh=0 ron=1 roff=1e14
+
+* One unit with its two bottom-plate switches
+.subckt ideal_unit BOT VTOP SEL PH1 PH2 VREFP VREFN VDD VSS cap=1p rise=1
+C1 BOT VTOP {cap}
+Bgp gp VSS V = v(PH2, VSS) * v(SEL, VSS) / v(VDD, VSS)
+Bgn gn VSS V = max(v(PH1, VSS), v(PH2, VSS) * (1 - v(SEL, VSS) / v(VDD, VSS)))
+Rrise VREFP rise {rise}
+Sp rise BOT gp VSS ideal
+Sn VREFN BOT gn VSS ideal
+.ends ideal_unit
+
+.subckt dac2 VX VCMI VREFP VREFN SEL0 SEL1 SEL2 SEL3 PH1 PH2 VDD VSS
+
+* Top-plate switches
+Rreset VCMI reset {top}
+Sreset reset VTOP PH1 VSS ideal
+Rdump VX dump {top}
+Sdump dump VTOP PH2 VSS ideal
+
+* Units
+X0 BOT0 VTOP SEL0 PH1 PH2 VREFP VREFN VDD VSS ideal_unit cap={cap0} rise={rise0}
+X1 BOT1 VTOP SEL1 PH1 PH2 VREFP VREFN VDD VSS ideal_unit cap={cap1} rise={rise1}
+X2 BOT2 VTOP SEL2 PH1 PH2 VREFP VREFN VDD VSS ideal_unit cap={cap2} rise={rise2}
+X3 BOT3 VTOP SEL3 PH1 PH2 VREFP VREFN VDD VSS ideal_unit cap={cap3} rise={rise3}
+.ends dac2

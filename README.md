@@ -17,17 +17,20 @@ The first release builds the feedback path of the 2+1 incremental ADC of "A 2+1 
 | `mbale.checks.coupling` | each unit's extracted coupling to VTOP, as the `coupling` bench of `signoff/dac1.toml` | built |
 | `mbale.devices.mos` | `nfet_01v8` and `pfet_01v8` with fingers, contacts, implants, n-well and body taps | built; test cells at four sizes of each kind in `signoff/primitives.toml`, and every transistor of `dac1` |
 | `mbale.primitives.guard_ring` | p-tap and n-well guard rings around any box | built; test cells at four sizes of each kind, and the ring of `dac1` |
-| `mbale.primitives.logic` | a row of inverters and two-input NAND gates on shared rails, wired on met2 tracks, with either rail left out where two rows share it | built; proven in `dac1` only |
+| `mbale.primitives.logic` | a row of inverters and two-input NAND gates on shared rails, wired on met2 tracks, with either rail left out where two rows share it | built; proven in `dac1` and `dac2` |
+| `mbale.primitives.dac_switches` | the switch array of a capacitor DAC of any number of units: the array, a bottom-plate switch cell per unit, the phase generator, the top-plate switches with their one-shot and local gates, and a p-tap guard ring | built; draws `dac1` (12 units) and `dac2` (4 units) |
 | `mbale.testcells`, `schematic/primitives.py` | the primitive test cells, and their schematics written from the same size table | built; 55 cells, each clean in drc, lvs and pex |
 | `mbale.checks.switching` | overlap and turn-on delays of the DAC1 switch drivers, as the post script of the `switch_check` bench | built |
-| `mbale.checks.unit_model` | each DAC1 unit's charge against 2·Ca·(w + dw)(l + dw) plus its wiring, each code's deviation from the sum of its units, and the bow of those deviations in ppm of full scale (`code_linearity_ppm`), as the post script of the `units` bench | built |
-| `rtl/dwa_pointer.v` | the data-weighted-averaging pointer for 12 or 4 elements, which takes the code on STROBE within PH1 | built; `make check-dwa` in Icarus, and the `dwa` bench drives `dac1` with it through XSPICE `d_cosim` |
+| `mbale.checks.unit_model` | each DAC unit's charge against 2·Ca·(w + dw)(l + dw) plus its wiring, each code's deviation from the sum of its units, and the bow of those deviations in ppm of full scale (`code_linearity_ppm`), as the post script of the `units` bench, for 12 units or any count given with `--units` | built |
+| `rtl/dwa_pointer.v` | the data-weighted-averaging pointer for 12 or 4 elements, which takes the code on STROBE within PH1 | built; `make check-dwa` in Icarus, and the `dwa` benches drive `dac1` and `dac2` with it through XSPICE `d_cosim` |
 | `mbale.checks.dwa` | level error and usage spread of a DWA sequence, as the post script of the `dwa` bench | built |
-| `mbale.checks.matching` | the layout matching check of every capacitor array read from the GDS (full grid of identical halves, dummy ring, unit centroids within 0.1 µm, no wire of another net under VTOP) and of a block's guard ring, as `make check-layout` | built; passes on `dac1_array` and `dac1`; see the guide "Layout matching check" |
+| `mbale.checks.matching` | the layout matching check of every capacitor array read from the GDS (full grid of identical halves, dummy ring, unit centroids within 0.1 µm, no wire of another net under VTOP) and of a block's guard ring, as `make check-layout` | built; passes on `dac1_array`, `dac1`, `dac2_array` and `dac2`; see the guide "Layout matching check" |
 | `dac1_array` | 12 units of two 22.25 µm half-units each (1.771 pF at low capacitors) in a 6 × 4 core inside a dummy ring | DRC, LVS and extraction clean; see the datasheet "DAC1 capacitor array" |
 | `dac1` | the array, 12 switch cells in unit order, the phase generator, a wide T-switch and a narrow switch with its dummy from VTOP to VX, the one-shot that times the wide one, the VCMI switch, their local gates and a p-tap guard ring, in 0.0399 mm² | DRC, LVS and extraction clean; unit ratio and code linearity rows met at every corner and in 30 samples, and the settling and VTOP rows at every corner, the settling row also on the netlist with wire resistance; the DWA rows met at every corner with the pointer logic co-simulated; the INL rows are open; see the datasheet "DAC1" |
+| `dac2_array` | 4 of DAC1's units in a 4 × 2 core inside a dummy ring | DRC, LVS and extraction clean; see the datasheet "DAC2" |
+| `dac2` | the array, 4 switch cells in unit order and DAC1's phase generator, one-shot, T-switch and local gates, with a narrow VX switch, its dummy and a VCMI switch sized for DAC2, and a p-tap guard ring, in 0.0207 mm² | DRC, LVS and extraction with wire resistance clean; unit ratio rows met at every corner and in 30 samples, the settling row and the DWA rows at every corner; see the datasheet "DAC2" |
 
-DAC2, the threshold ladder, resistor strings and the behavioural loop are not built yet. `signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
+The threshold ladder, resistor strings and the behavioural loop are not built yet. `signoff/pending` lists every row of the specification, cell and planted fault that is not met or not built yet, each with its reason.
 
 ## Installing
 
@@ -61,11 +64,11 @@ This also installs `klayout`, `numpy` and `pytest`. Add `figures` in the bracket
 | `make` | builds every GDS into `build/gds` and runs `signoff run` on every configuration |
 | `make test` | `make check-dwa`, `make check-layout` and `make check-centroid`, then the Python tests |
 | `make check-dwa` | the stand-alone Icarus test of the DWA pointer logic, every code from every pointer position for 12 and 4 elements |
-| `make check-layout` | the layouts, then the layout matching check of every built capacitor array, the capacitor array test cells among them, and of the guard ring of `dac1` |
+| `make check-layout` | the layouts, then the layout matching check of every built capacitor array, the capacitor array test cells among them, and of the guard rings of `dac1` and `dac2` |
 | `make check-centroid` | the layouts, then the symmetry and centroid check of every pair and mirror test cell |
 | `make rtl` | compiles the DWA pointer logic for 12 and 4 elements into `build/rtl` for the co-simulation |
 | `make gds` | only the layouts |
-| `make signoff` | the layouts and the pointer logic, then `signoff run` on the DAC1 configurations one after the other, with `signoff/primitives.toml` beside them, each with its duration |
+| `make signoff` | the layouts and the pointer logic, then `signoff run` on the DAC1 and DAC2 configurations one after the other, with `signoff/primitives.toml` beside them, each with its duration |
 | `make charges` | the unit charges of the extracted DAC1 array at every corner |
 | `make switch-check` | the switch-level check of the DAC1 drivers at ss_cold on `dac1` extracted with wire resistance (`signoff/dac1_rc.toml`), and its picture |
 | `make dwa` | the `dwa` co-simulation of `dac1` at tt, and its picture |

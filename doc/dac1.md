@@ -4,7 +4,7 @@
 
 During PH1 every bottom plate is held at VREFN and VTOP is reset to VCMI. During PH2 the bottom plate of unit k moves to VREFP when SEL[k] is asserted and stays at VREFN otherwise, while VTOP is connected to VX. Each bottom-plate switch turns on a short delay after its phase rises and turns off as soon as its phase falls, so a plate moves only while VTOP is held, and the two switches of one unit are never on together. VTOP reaches VX through a T-switch of two 40 µm halves for the first 20 ns to 56 ns of PH2 and through a 2.5 µm switch, MDUMP, for all of PH2, so that only the narrow switch opens while the plates hold the code (see Code linearity). A dummy beside MDUMP takes back the charge that MDUMP leaves in VX as it opens, and the middle node of the T-switch is held at VCMI while the T-switch is off, so that VTOP's dip in PH1 does not reach VX (see Settling).
 
-You build it with `make gds`, which calls `mbale.blocks.dac1.dac1`. The cell is 210.05 µm by 190.18 µm, or 39946 µm² (the `dac1.area_um2` figure of `signoff run signoff/dac1.toml`), within the 0.04 mm² budget of the plan by 54 µm².
+You build it with `make gds`, which calls `mbale.blocks.dac1.dac1`. That draws the cell with `mbale.primitives.dac_switches`, which draws DAC2 as well. The cell is 210.05 µm by 190.18 µm, or 39946 µm² (the `dac1.area_um2` figure of `signoff run signoff/dac1.toml`), within the 0.04 mm² budget of the plan by 54 µm².
 
 ![Whole DAC1](figures/dac1.png)
 
@@ -412,7 +412,7 @@ These runs were made on the layout described here.
 
 `make switch-check`, with wire resistance, was not run again after the redraw. The `dac1` run has 35 `units` runs for its rows and 15 for the three faults on the unit ratio and code linearity rows, 5 `settle` runs for its row and 5 for the `dummy_in_phase` fault, 5 `dwa` runs for its rows and 5 for the wrap fault, and the coupling command. Each `units` run takes about twice as long as before the redraw, because of the charge tolerance that the drawing needs (Charge measurement), so the `dac1` run took about 75 processor-minutes, above the 40 minutes that the review set for it. The plan's 10 s for one `units` run and 15 min of one core for the whole `dac1` run are missed as well. The redrawn cell extracts 323 transistors.
 
-The shrunk_switch fault draws the VREFP switch of unit 5 with fingers of half the width, in the layout only. LVS reports `XSW5/MP is pfet_01v8 W=18 L=0.15 in the schematic and W=9 L=0.15 in the layout`. LVS compares width and length but never the finger count, so `tests/test_dac1.py` counts every switch's fingers against the schematic, the top-plate switches and the delay capacitor among them.
+The shrunk_switch fault draws the VREFP switch of unit 5 with fingers of half the width, in the layout only. LVS reports `XSW5/MP is pfet_01v8 W=18 L=0.15 in the schematic and W=9 L=0.15 in the layout`. LVS compares width and length but never the finger count, so `tests/test_dac_blocks.py` counts every switch's fingers against the schematic, the top-plate switches and the delay capacitor among them.
 
 Sign-off extracts `dac1` with capacitance only (`parasitics = "c"`). With Magic's resistance networks, the meshes of the VSS and VDD nets alone held about 8,500 of the first drawing's 11,400 resistors, and in trial runs of an early version of the `units` deck one run at tt took 284 s with them against 59 s with capacitance only. The unit ratio and code linearity rows depend on the extracted capacitances and on the switches, which both extractions share. The settling row loses the wire resistance, so `signoff/dac1_rc.toml` judges the same row on the netlist with wire resistance as `settling_rc`, and CI runs it whole. Its other benches are run with `signoff sim`.
 

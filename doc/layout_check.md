@@ -47,7 +47,7 @@ A missing or unreadable file, a file with more than one top cell and no cell nam
 
 ## Reading the output
 
-Each array prints one line with its grid, a table of its units with the slot (row, column) and capm size of each half, the unit's centroid and its distance from the centre, and the worst unit. Every failure follows on a line of its own, and the array ends with `PASS` or `FAIL`. The last line counts the arrays. DAC2's array is not built yet, and the output says so.
+Each array prints one line with its grid, a table of its units with the slot (row, column) and capm size of each half, the unit's centroid and its distance from the centre, and the worst unit. Every failure follows on a line of its own, and the array ends with `PASS` or `FAIL`. The last line counts the arrays.
 
 ```
 dac1_array.gds dac1_array: 12 units and 24 dummies in 6 rows x 8 columns, halves 22.250 x 22.250 um, centre (105.250, 71.200) um
@@ -63,13 +63,14 @@ Inside `dac1` the bottom plates carry no labels, so each unit is named after the
 
 ## Results
 
-`make check-layout` gave these figures within `make test` of the two-core CI run that the DAC1 datasheet lists under Sign-off.
+`make check-layout` gave the DAC1 figures within `make test` of the two-core CI run that the DAC1 datasheet lists under Sign-off, and the DAC2 figures in a run of `python3 -m mbale.checks.matching --folder build/gds` on the layouts that the DAC2 datasheet describes.
 
 | Layout | Units | Dummies | Grid | Worst centroid distance | VTOP met5 margin spread | Guard ring | Result |
 |---|---|---|---|---|---|---|---|
 | `dac1_array.gds` | 12 | 24 | 6 × 8 | 0.000 µm | 0.64 µm² | not checked, the cell has none | pass |
 | `dac1.gds` | 12 | 24 | 6 × 8 | 0.000 µm | 0.64 µm² | closed, p-tap under psdm, contacts throughout, on VSS with the dummies | pass |
-| `dac2_array.gds` | | | | | | | not built yet |
+| `dac2_array.gds` | 4 | 16 | 4 × 6 | 0.000 µm | 0.00 µm² | not checked, the cell has none | pass |
+| `dac2.gds` | 4 | 16 | 4 × 6 | 0.000 µm | 0.00 µm² | closed, p-tap under psdm, contacts throughout, on VSS with the dummies | pass |
 
 ## Planted faults
 
