@@ -40,13 +40,13 @@ class Run:
 def run_bench(bench, folder, caps=None, rises=None, top=1.0, options=None, standin=STANDIN, logic=None):
     """Run a bench deck on the stand-in, as signoff would with the cell in place of the extracted dac1."""
     caps = caps or [UNIT] * 12
-    rises = rises or [1.0] * 12
+    rises = rises or [1.0] * len(caps)
     text = (BENCHES / bench).read_text()
 
     # Link the compiled pointer logic into the run folder, as signoff does
     if logic:
         (folder / "dwa.vvp").symlink_to(logic)
-        text = text.replace("$ROOT/build/rtl/dwa_pointer_12.vvp", "./dwa.vvp")
+        text = text.replace(f"$ROOT/build/rtl/{logic.name}", "./dwa.vvp")
     lines = text.splitlines()
     parameters = [".param vdd=1.8", f".param top={top}"]
     parameters += [f".param cap{unit}={value}" for unit, value in enumerate(caps)]
@@ -237,31 +237,35 @@ def test_ph1_excursion_without_coupling(tmp_path):
 
 
 # DWA bench with the pointer logic compiled from a copy of rtl/, perhaps with a fault patch
-def compile_logic(folder, patch=None):
+def compile_logic(folder, patch=None, elements=12):
     shutil.copytree(ROOT / "rtl", folder / "rtl")
     if patch:
         subprocess.run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=folder, check=True)
-    subprocess.run(["iverilog", "-g2012", "-P", "dwa_pointer.N=12", "-s", "dwa_pointer", "-o", "dwa_pointer_12.vvp",
+    name = f"dwa_pointer_{elements}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-P", f"dwa_pointer.N={elements}", "-s", "dwa_pointer", "-o", name,
                     "rtl/dwa_pointer.v"], cwd=folder, check=True)
-    return folder / "dwa_pointer_12.vvp"
+    return folder / name
 
 
-def dwa_model(caps):
-    """Charge of every period of the bench's sequence, selected from a pointer that wraps at 12, in fC."""
-    sequence = [0] + [1] * 12 + [0, 12, 0, 5, 12, 9, 0, 10, 6, 8, 3, 11]
+DWA_SEQUENCE = [0] + [1] * 12 + [0, 12, 0, 5, 12, 9, 0, 10, 6, 8, 3, 11]
+
+
+def dwa_model(caps, sequence=DWA_SEQUENCE):
+    """Charge of every period of a bench's sequence, selected from a pointer that wraps at the unit count, in fC."""
+    units = len(caps)
     pointer, rows = 0, []
     for code in sequence:
-        selected = tuple(unit for unit in range(12) if (unit - pointer) % 12 < code)
+        selected = tuple(unit for unit in range(units) if (unit - pointer) % units < code)
         rows.append((code, selected, 1e15 * STEP * sum(caps[unit] for unit in selected)))
-        pointer = (pointer + code) % 12
+        pointer = (pointer + code) % units
     return rows
 
 
-def run_dwa(tmp_path, caps, patch=None):
-    logic = compile_logic(tmp_path / "logic", patch)
+def run_dwa(tmp_path, caps, patch=None, bench="dwa.sp", standin=STANDIN):
+    logic = compile_logic(tmp_path / "logic", patch, len(caps))
     folder = tmp_path / "run"
     folder.mkdir()
-    run = run_bench("dwa.sp", folder, caps=caps, logic=logic)
+    run = run_bench(bench, folder, caps=caps, logic=logic, standin=standin)
     assert run.returncode == 0, run.output[-2000:]
     post = subprocess.run(["python3", "-m", "mbale.checks.dwa", str(folder)], cwd=ROOT, capture_output=True,
                           text=True, timeout=60)

@@ -28,3 +28,9 @@ def test_wire_resistance_settling_row_is_the_locked_one():
     for key in ("figure", "max", "unit", "cell"):
         assert copied[key] == locked[key], key
     assert "min" not in copied and "samples" not in copied and not copied.get("stretch", False)
+
+
+# DAC2 is signed off on the netlist with wire resistance alone
+def test_dac2_cells_are_extracted_with_wire_resistance():
+    cells = {cell["name"]: cell["parasitics"] for cell in load("dac2.toml")["cell"]}
+    assert cells == {"dac2_array": "rc", "dac2": "rc"}

@@ -1,50 +1,20 @@
 """DAC2 benches on an ideal stand-in"""
 
 import math
-import os
-import resource
-import shutil
-import subprocess
 
 import pytest
 
-from test_benches import (BENCHES, PH2_ON_NS, REFERENCE_OHMS, ROOT, STEP, SWITCH_OHMS, UNIT, Run, failed,
-                          ratio_error_pct)
+import test_benches
+from test_benches import (PH2_ON_NS, REFERENCE_OHMS, ROOT, STEP, SWITCH_OHMS, UNIT, dwa_model, failed,
+                          ratio_error_pct, run_bench)
 
 STANDIN = ROOT / "tests" / "cases" / "units" / "ideal_dac2.spice"
 UNITS = 4
-CPU_SECONDS = 60
 SEQUENCE = [0, 1, 1, 1, 1, 0, 4, 0, 3, 2, 4, 1, 3, 0, 2, 3]
 
 
-def limit_cpu():
-    resource.setrlimit(resource.RLIMIT_CPU, (CPU_SECONDS, CPU_SECONDS))
-
-
-def run_deck(bench, folder, caps=None, rises=None, top=1.0, standin=STANDIN, logic=None):
-    caps = caps or [UNIT] * UNITS
-    rises = rises or [1.0] * UNITS
-    text = (BENCHES / bench).read_text()
-
-    # Link the pointer logic into the run folder, as signoff does
-    if logic:
-        (folder / "dwa.vvp").symlink_to(logic)
-        text = text.replace("$ROOT/build/rtl/dwa_pointer_4.vvp", "./dwa.vvp")
-
-    # Set the stand-in's values after the title
-    title, *body = text.splitlines()
-    parameters = [".param vdd=1.8", f".param top={top}"]
-    parameters += [f".param cap{unit}={value}" for unit, value in enumerate(caps)]
-    parameters += [f".param rise{unit}={value}" for unit, value in enumerate(rises)]
-    deck = [title, *parameters, f".include {standin}", *body]
-    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
-
-    # Limit ngspice by CPU seconds, which other work on the machine does not eat into. The wall clock limit
-    # only catches a co-simulation that waits forever.
-    print(f"running {bench} in {folder}")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"}, preexec_fn=limit_cpu)
-    return Run(done.returncode, done.stdout + done.stderr, folder)
+def run_deck(bench, folder, caps=None, rises=None, top=1.0, standin=STANDIN):
+    return run_bench(bench, folder, caps=caps or [UNIT] * UNITS, rises=rises, top=top, standin=standin)
 
 
 # Units bench
@@ -120,34 +90,8 @@ def test_settle_time_just_past_the_limit(tmp_path):
 
 
 # DWA bench
-def compile_logic(folder, patch=None):
-    shutil.copytree(ROOT / "rtl", folder / "rtl")
-    if patch:
-        subprocess.run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=folder, check=True)
-    subprocess.run(["iverilog", "-g2012", "-P", "dwa_pointer.N=4", "-s", "dwa_pointer", "-o", "dwa_pointer_4.vvp",
-                    "rtl/dwa_pointer.v"], cwd=folder, check=True)
-    return folder / "dwa_pointer_4.vvp"
-
-
-def dwa_model(caps):
-    pointer, rows = 0, []
-    for code in SEQUENCE:
-        selected = tuple(unit for unit in range(UNITS) if (unit - pointer) % UNITS < code)
-        rows.append((code, selected, 1e15 * STEP * sum(caps[unit] for unit in selected)))
-        pointer = (pointer + code) % UNITS
-    return rows
-
-
 def run_dwa(tmp_path, caps, patch=None):
-    logic = compile_logic(tmp_path / "logic", patch)
-    folder = tmp_path / "run"
-    folder.mkdir()
-    run = run_deck("dac2_dwa.sp", folder, caps=caps, logic=logic)
-    assert run.returncode == 0, run.output[-2000:]
-    post = subprocess.run(["python3", "-m", "mbale.checks.dwa", str(folder)], cwd=ROOT, capture_output=True,
-                          text=True, timeout=60)
-    print(post.stdout)
-    return Run(post.returncode, post.stdout, folder)
+    return test_benches.run_dwa(tmp_path, caps, patch, bench="dac2_dwa.sp", standin=STANDIN)
 
 
 def test_dwa_level_error_by_hand(tmp_path):
@@ -157,7 +101,7 @@ def test_dwa_level_error_by_hand(tmp_path):
 
     # Check the code, selection and charge of every period
     rows = (run.folder / "dwa.txt").read_text().splitlines()[1:]
-    model = dwa_model(caps)
+    model = dwa_model(caps, SEQUENCE)
     assert len(rows) == len(model) == 16
     for row, (code, selected, charge) in zip(rows, model):
         values = [float(value) for value in row.split()]

@@ -1,6 +1,5 @@
 """Unit charges against the MIM model"""
 
-import argparse
 import dataclasses
 import math
 import re
@@ -9,14 +8,13 @@ from pathlib import Path
 
 from ..tech import MIM_CORNERS
 from ..theory import DESIGN_VREFN, DESIGN_VREFP
-from . import run_folder, widest
+from . import run_arguments, widest
 from .coupling import NetlistError, element_nodes, net_of, parse_value, read_cell, read_lines, unit_count
 
 UNITS = 12
 CODES = UNITS + 1
 PROG = "python3 -m mbale.checks.unit_model"
-DESCRIPTION = ("Compares the unit charges of a units run with 2 Ca (w + dw)(l + dw) plus each unit's wiring. "
-               f"Give --units N for an array of N units (default {UNITS}).")
+DESCRIPTION = "Compares the unit charges of a units run with 2 Ca (w + dw)(l + dw) plus each unit's wiring."
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 TOP, VX = "vtop", "VX"
 CAP_FILE = re.compile(r"parameters_cap_(nom|high|low)\.spice")
@@ -165,11 +163,12 @@ def code_deviations(units, codes):
 
 
 def main(argv=None):
-    # Take --units first and leave the folder to run_folder
-    options = argparse.ArgumentParser(prog=PROG, usage="%(prog)s [-h] [--units N] [folder]", add_help=False)
-    options.add_argument("--units", type=unit_count, default=UNITS, metavar="N")
-    arguments, rest = options.parse_known_args(argv)
-    folder = run_folder(PROG, DESCRIPTION, rest)
+    def options(parser):
+        parser.add_argument("--units", type=unit_count, default=UNITS, metavar="N",
+                            help=f"the number of units of the array (default {UNITS})")
+
+    arguments = run_arguments(PROG, DESCRIPTION, argv, options)
+    folder = arguments.folder
 
     try:
         found = compare(folder, arguments.units)

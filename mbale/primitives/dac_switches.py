@@ -39,7 +39,7 @@ TOP_GATES = [
     ("inv", {"A": "PH2", "Y": "DB"}, INVERTER),
 ]
 
-# Floorplan in nm
+# Floorplan in nm, the places at the array's right edge and top as offsets from its bounding box
 SLOT_X = 3500            # left edge of unit 0's driver
 PITCH = 15500            # unit slot pitch
 VREFP_X = 300            # VREFP switch diffusion from the slot's left edge
@@ -55,7 +55,7 @@ SEL_OFFSET = -600        # SEL exit from the slot's left edge
 VREFP_GATE = 2300        # GP exit from the slot's left edge
 SOURCE_RISER = 800       # met2 from a source bar to its rail
 BOTTOM_RISER = 800       # met4 from a drain via stack to the unit's bar
-PHASE_X = (1700, 2700)       # PH1 and PH2 risers right of the array, clear of its met3 by capm.11
+PHASE_X = (1700, 2700)   # PH1 and PH2 risers right of the array, clear of its met3 by capm.11
 PHASE_STEP = 1000        # PH2's run above PH1's
 TOP_X = -35425           # leftmost top-plate switch's diffusion left of the array's right edge, under the VTOP bar
 TOP_DIFF_Y = -1205       # bottom of every top-plate switch's diffusion, below the array's top
@@ -64,7 +64,7 @@ TOP_SPACE = 800          # between the taps of two top-plate switches, for psdm.
 VCMI_Y = -3600           # met3 from the hold switch to the reset switch's VCMI bar, below the terminal bars
 RUN_STEP = 600           # between the met3 runs of the local gates' outputs
 GATES_GAP = 3500         # local gate row's right gate to the leftmost top-plate switch's diffusion
-VDD_RISER = (1100, 2700)       # VDD on met5 up the right edge, m5.2 clear of the array's met5
+VDD_RISER = (1100, 2700) # VDD on met5 up the right edge, m5.2 clear of the array's met5
 VDD_RUN = 1600           # bottom of VDD's met5 run above the array's top, m5.2 clear of the VTOP bar
 BOOST_X = -4000          # one-shot row from the right end of the last switch slot, right of its devices
 BOOST_RISER = 700        # GF on met4 from the one-shot row to the boost switch, right of the array
