@@ -308,8 +308,9 @@ part, and its row stays in ``signoff/pending`` until it runs.
        ``dac1`` run now takes about 37 minutes on two cores, about 75
        processor-minutes, so the 40 are missed again. That bound is listed
        in ``signoff/pending``. The ``dac2`` run, on the netlist with wire
-       resistance, took 51 processor-minutes on eight cores (DAC2
-       datasheet, Sign-off).
+       resistance, took 51 processor-minutes on eight cores, and with it
+       ``.ci/run`` took 72 minutes on two cores of the development machine
+       (DAC2 datasheet, Sign-off). That is listed in ``signoff/pending``.
      - The ``.ci/run`` time under ``taskset -c 0,1`` and the processor
        time of ``signoff run signoff/dac1.toml``, in the DAC1 datasheet,
        Sign-off.

@@ -29,7 +29,7 @@ The limits of use of the DAC1 datasheet (PH2 high for at least 150 ns, low for a
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dac2.toml` on the layout described here, run on eight cores while the design was finished (see Sign-off). The rows are judged on the netlist that Magic extracts from `dac2` with wire resistance (`parasitics = "rc"`). The mismatch column is the worst of 30 fixed-seed samples at tt.
+Every figure below comes from `signoff run signoff/dac2.toml` on the layout described here, run on eight cores on the sources of commit eab2ccc before two comments of its decks were reworded. The same run within `.ci/run` on a clean clone of 5618ac6 gave the same value for every row, corner and sample, and the same figure for every fault (see Sign-off). The rows are judged on the netlist that Magic extracts from `dac2` with wire resistance (`parasitics = "rc"`). The mismatch column is the worst of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | 30 samples, worst |
 |---|---|---|---|---|---|---|---|
@@ -117,5 +117,9 @@ The floorplan is DAC1's, placed from the array's right edge and top. The switch 
 
 | Command | Result | Duration |
 |---|---|---|
+| `.ci/run` on a clean clone of 5618ac6, under `taskset` on two cores with an empty HOME | exit 0: `make test` 741 passed and 3 expected failures, the `dac2` run SIGNOFF PASS, the `dac1_rc` run PASS, and the `dac1` and primitives runs OPEN with only the rows of `signoff/pending` open | 4305 s (71.8 min), 134 min of processor time |
+| `signoff run signoff/dac2.toml`, within that run | SIGNOFF PASS, with the figures of the run below | 1827 s (spec 1313 s, faults 513 s) |
 | `signoff run signoff/dac2.toml` on eight cores, on the layout described here | SIGNOFF PASS: drc, lvs and pex pass for `dac2_array` and `dac2`, every row is met and the five faults are caught | 788 s (spec 330 s, faults 457 s), 51 min of processor time |
 | `signoff run signoff/dac2.toml` on eight cores, on the drawing with DAC1's top-plate switches | FAIL on `settling` at ff_cold and ff_hot; drc, lvs and pex pass for both cells, every other row is met and the five faults are caught | 835 s, 54 min of processor time |
+
+On two cores the `dac2` run takes about 30 minutes, most of it in the 35 `units` runs on the netlist with wire resistance (about 45 s each on eight cores, against 8 s in one trial run at tt with capacitance only). With it `.ci/run` takes longer than the 60 minutes of CI on two cores of the development machine. The CI host ran the last landing before DAC2 in 749 s, against 2506 s for the same `.ci/run` on two cores here, so it is expected to end well within its 60 minutes, but that was not measured.
