@@ -50,7 +50,7 @@ The 30 samples spread from 0.0009 % to 0.0346 % in unit ratio. The benches also 
 | `plate_error_uv`, worst selected plate from VREFP at the end of PH2 (µV) | 0.005 | 0.731 | 0.115 | 0.003 | 0.004 |
 | `ph2_settle_ns`, settling about the charge at the end of PH2 | 74.70 | 137.20 | 103.35 | 46.05 | 69.05 |
 | `ph1_excursion_fc`, widest excursion in PH1 (band 0.84 fC at tt) | 0.266 | 0.289 | 0.246 | 0.250 | 0.355 |
-| `vtop_min_v`, lowest VTOP while the 4 plates return (V) | 0.300 | 0.291 | 0.320 | 0.311 | 0.252 |
+| `vtop_min_v`, lowest VTOP over the period in which the 4 plates step up and back (V) | 0.300 | 0.291 | 0.320 | 0.311 | 0.252 |
 
 The worst level error is at code 4 at every corner, and it is set by the code-0 charge. Each unit charge read alone holds the code-0 charge once, so a period of code n reads (n − 1) code-0 charges short of n mean units. At ff_hot that is 3 × 14.45 fC / 1843.86 fC = 0.0235 unit, against the 0.0236 unit that the post script reads. In the loop the code-0 charge is an offset, which the first stage's gain divides.
 
@@ -68,8 +68,9 @@ These remedies were run as copies of the sign-off run folders of that drawing, w
 | MDUMP 1.25 µm and dummy 0.7 µm | 44.55 (ff_cold) to 132.75 (ss_hot) | 0.740 at ff_hot | meets the row, with 0.4 % of the band to spare at ff_hot |
 | the same, and MHOLD 2 µm | 44.50 to 132.70 | 0.666 at ff_hot | 10 % to spare |
 | the same, and MRESET of twice the width | 44.55 to 132.10 | 0.500 at ff_hot | 33 % to spare |
+| drawn with MDUMP 1.25 µm, dummy 0.7 µm and MRESET of 3 fingers, in layout and schematic | 46.9 (ff_cold) to 135.6 (ss_hot) | 0.645 at ff_hot | meets the row with 13 % to spare |
 
-The drawn DAC2 takes the last row: MDUMP of one 1.25 µm finger, its dummy of one 0.7 µm finger and MRESET of six fingers of 5 µm. The wider MRESET leaves more charge on VTOP when it opens at the end of PH1, so the code-0 charge grew from −0.9 fC to −9.2 fC at tt. It enters the level error as above, and `units` runs at ff_hot, ss_hot and ff_cold of the trial netlists gave a unit ratio of at most 0.0070 %. The drawn cell reads `ph1_excursion_fc` 0.355 fC at ff_hot, below the 0.500 fC of its trial, because the trial scaled only the width of MRESET's fingers in the netlist.
+The last row was drawn and run after the design was finished, as a probe of the review. The drawn DAC2 takes the row before it: MDUMP of one 1.25 µm finger, its dummy of one 0.7 µm finger and MRESET of six fingers of 5 µm. The wider MRESET leaves more charge on VTOP when it opens at the end of PH1, so the code-0 charge grew from −0.9 fC to −9.2 fC at tt. It enters the level error as above, and `units` runs at ff_hot, ss_hot and ff_cold of the trial netlists gave a unit ratio of at most 0.0070 %. The drawn cell reads `ph1_excursion_fc` 0.355 fC at ff_hot, below the 0.500 fC of its trial, because the trial scaled only the width of MRESET's fingers in the netlist.
 
 | Switch | DAC1 | DAC2 |
 |---|---|---|
@@ -95,7 +96,7 @@ The `dwa` sequence has 16 periods: code 0, code 1 four times, which selects each
 
 ## Planted faults
 
-`signoff run signoff/dac2.toml` plants each patch in a copy of the project and expects the check named to fail.
+`signoff run signoff/dac2.toml` plants each patch in a copy of the project and expects the check named to fail. The last two were added after the sign-off runs below, and their figures come from `signoff run signoff/dac2.toml --only faults` on the design described here.
 
 | Fault | Draws | Caught by | Figure in the faulty copy |
 |---|---|---|---|
@@ -104,6 +105,8 @@ The `dwa` sequence has 16 periods: code 0, code 1 four times, which selects each
 | `cap_2pct_large_lvs` | both halves of unit 3 2 % long in one side (`cap_2pct_large.patch`, shared with DAC1) | `lvs` | `XARRAY/XC3a` area 1009.9 µm² against 990.12 µm² |
 | `cap_2pct_large_ratio` | the same patch | `spec:unit_ratio_error` | 1.478 % to 1.499 % over the five corners |
 | `dwa_wrap_level` | the pointer over 8 positions, positions 4 to 7 masked (`dwa_wrap.patch`, shared with DAC1) | `spec:dwa_level_error` | 4.003 to 4.008 units at code 4, which selects no unit from position 4 |
+| `dac2_hold_on_gf` | MHOLD's gate on GF instead of GFB, in layout and schematic (`dac2_hold_on_gf.patch`) | `spec:settling` | 599.75 ns at ff_cold, outside at two of the five corners |
+| `dac2_dummy_in_phase` | the dummy's gate on DG, in phase with MDUMP, in layout and schematic (`dac2_dummy_in_phase.patch`) | `spec:settling` | 599.65 ns to 599.9 ns, outside at every corner |
 
 With four units, the unit drawn 2 % large moves the mean by 0.5 %, so the ratio error reads about 1.5 %, where DAC1's twelve read 1.8 %.
 
@@ -112,6 +115,18 @@ With four units, the unit drawn 2 % large moves the mean by 0.5 %, so the ratio 
 The floorplan is DAC1's, placed from the array's right edge and top. The switch row of four cells sits below the array at its left, with the phase generator at its right end and the one-shot above that. PH1, PH2 and GF rise at the array's right edge, so their tracks run along the row past the array's width. The top-plate switches, the VTOP via stack and the local gates sit at the top right under the VTOP bar.
 
 `make check-layout` checks `dac2_array` and the array and guard ring inside `dac2` (see the guide "Layout matching check"). `tests/test_dac_blocks.py` counts the fingers and width of every switch of `dac1` and `dac2` against their schematics, and `tests/test_layout.py` checks the array's grid, centroids and metal.
+
+## What the checks do not see
+
+A review of the finished design drew nine edits of DAC2 in copies of the project and ran drc, lvs, pex, `make check-layout` and the benches named. Seven were caught, one of them by a single row at a single corner, and two were not. A tenth, a unit's switch cell left outside the guard ring, was not tried.
+
+| Edit | What moved |
+|---|---|
+| MRESET of 3 fingers again, in layout and schematic | every row is met; `ph1_excursion_fc` rises to 0.645 fC at ff_hot, so the six fingers are a margin that no row holds |
+| SEL1 and SEL2 exchanged at the ports, in the layout only | nothing; the four units are alike and the bottom-plate nets of `dac2` carry no labels, so no check can tell which unit a SEL pin drives |
+| MHOLD's gate on GF, in layout and schematic (now the `dac2_hold_on_gf` fault) | caught only by the settling row at ff_hot; at tt the unit ratio read 0.1705 % and `code_linearity_ppm` 443.75, and no row of DAC2 judges code linearity |
+
+DAC1's own rows on code linearity, VTOP's lowest point and each unit's coupling to VTOP, and its switch-level check, are not run on DAC2.
 
 ## Sign-off
 
