@@ -2,16 +2,19 @@ DAC2 settling of all 4 units from VREFN to VREFP
 * VX is held at VCMI by an ideal source, as by an ideal integrator, and an F
 * copy of that source's current charges a linear 10 pF meter capacitor. The
 * charge into VX is the meter's rise from the end of the first PH1.
-.param vrefp=1.3 vrefn=0.3 vcmi=0.4
+.param vrefp=1.3 vrefn=0.3 vcmi=0.4 rref=100 rcmi=16
 
-* Supplies and references through 100 ohm each
+* Supplies, and the references and VCMI through their source resistances.
+* 16 ohm is the most that the datasheets allow on VCMI. From 17 ohm DAC2's
+* charge leaves its band at ff_hot while the plates return in PH1.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vcmi vcmi 0 {vcmi}
+Vcmi cmi_source 0 {vcmi}
+Rcmi cmi_source vcmi {rcmi}
 Vrefp refp_source 0 {vrefp}
-Rrefp refp_source vrefp 100
+Rrefp refp_source vrefp {rref}
 Vrefn refn_source 0 {vrefn}
-Rrefn refn_source vrefn 100
+Rrefn refn_source vrefn {rref}
 
 * Charge meter
 Vx vx 0 {vcmi}

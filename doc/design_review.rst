@@ -374,10 +374,8 @@ part, and its row stays in ``signoff/pending`` until it runs.
        at ss_hot ``code_linearity`` reads 28.8 ppm with 108 ns of PH2 and
        34.5 ppm with 100 pF from each reference pin to ground.
      - low
-     - The DAC1 port table asks for PH2 high for at least 150 ns and low for
-       at least 30 ns, and the datasheet limits the capacitance at the
-       reference pins to about 50 pF behind 100 Ω, for the reference of the
-       next release.
+     - The DAC1 port table asks for PH2 high for at least 150 ns, and its
+       Limits of use allow no capacitance on the reference pins (case 27).
      - By hand: runs on copies of the sign-off decks, in the DAC1 datasheet,
        Limits of use. Not in CI.
 
@@ -395,10 +393,17 @@ part, and its row stays in ``signoff/pending`` until it runs.
      - By hand: the solver table of the DAC1 datasheet, Charge measurement,
        at tt and ff_cold only. CI: the unit ratio and code linearity rows at
        every corner and in 30 samples, under the deck's settings.
+   * - 27
+     - The DACs fail with VCMI through 100 Ω, 20 ns of PH1, 50 pF on the
+       references, or DAC2 clock edges of 0.15 ns.
+     - medium
+     - Both port tables and Limits of use bound these.
+     - CI: the ``settle`` decks drive VCMI through 16 Ω.
 
 Cases 11 and 12 come from the second review, cases 13 to 19 from the
 review of the drawn array, cases 20 and 21 from the review of the DAC1
 benches, cases 22 to 25 from an independent review of the change that
-fixed case 20, and case 26 from the redraw that fixed case 22. Cases 11,
-12 and 16 could not be simulated yet, because the parts they concern are
-not built.
+fixed case 20, case 26 from the redraw that fixed case 22, and case 27
+from a review of the datasheets' conditions of use. Cases 11, 12 and 16
+could not be simulated yet, because the parts they concern are not
+built.

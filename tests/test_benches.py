@@ -16,6 +16,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 UNIT = 1e-12
 STEP = 1.0                  # VREFP - VREFN
 REFERENCE_OHMS = 100.0
+VCMI_OHMS = 16.0            # VCMI's source resistance in the settle decks
 SWITCH_OHMS = 1.0           # ron of the stand-in's switches
 PH2_ON_NS = 210.5           # PH2 crosses the switches' 0.9 V threshold
 PLATE_READ_NS = 397.0       # middle of the bench's window at the end of PH2
@@ -37,11 +38,16 @@ class Run:
         return [float(row.split()[1]) for row in rows if row.strip()]
 
 
-def run_bench(bench, folder, caps=None, rises=None, top=1.0, options=None, standin=STANDIN, logic=None):
+def run_bench(bench, folder, caps=None, rises=None, top=1.0, options=None, standin=STANDIN, logic=None, values=None):
     """Run a bench deck on the stand-in, as signoff would with the cell in place of the extracted dac1."""
     caps = caps or [UNIT] * 12
     rises = rises or [1.0] * len(caps)
     text = (BENCHES / bench).read_text()
+
+    # Give the deck's own parameters other values, as signoff sim --at does
+    for name, value in (values or {}).items():
+        text, count = re.subn(rf"^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text, count=1, flags=re.M)
+        assert count == 1, f"{bench} has no parameter {name}"
 
     # Link the compiled pointer logic into the run folder, as signoff does
     if logic:
@@ -179,12 +185,17 @@ def test_settle_time_just_past_the_limit(tmp_path):
     assert run.figures["settle_ns"] > 200
 
 
+def vtop_dip_v(top, units=12, vcmi_ohms=VCMI_OHMS):
+    """VTOP's step as the plates return, from the divider of the reset path and the reference path."""
+    reset = top + SWITCH_OHMS + vcmi_ohms
+    return STEP * reset / (REFERENCE_OHMS + SWITCH_OHMS / units + reset)
+
+
 def test_vtop_dip_just_past_the_limit(tmp_path):
     # 10 pF units slow the dip's decay against the bench's grid
-    top = 155.0
+    top = 140.0
     run = run_bench("settle.sp", tmp_path, caps=[10 * UNIT] * 12, top=top)
-    ohms = REFERENCE_OHMS + SWITCH_OHMS / 12 + top + SWITCH_OHMS
-    expected = 0.4 - STEP * (top + SWITCH_OHMS) / ohms
+    expected = 0.4 - vtop_dip_v(top)
     assert expected < -0.2
     assert run.figures["vtop_min_v"] == pytest.approx(expected, abs=3e-3)
     assert run.figures["vtop_min_v"] < -0.2
@@ -194,9 +205,29 @@ def test_vtop_dip_when_the_plates_return(tmp_path):
     # A slow top-plate path keeps the dip's decay long against the bench's 0.05 ns grid
     top = 999.0
     run = run_bench("settle.sp", tmp_path, top=top)
-    ohms = REFERENCE_OHMS + SWITCH_OHMS / 12 + top + SWITCH_OHMS
-    expected = 0.4 - STEP * (top + SWITCH_OHMS) / ohms
-    assert run.figures["vtop_min_v"] == pytest.approx(expected, rel=0.01)
+    assert run.figures["vtop_min_v"] == pytest.approx(0.4 - vtop_dip_v(top), rel=0.01)
+
+
+# VCMI's source resistance lies in the reset path, so it deepens the dip. A slow reset path keeps the dip set by the
+# divider rather than by which ideal switch closes first.
+@pytest.mark.parametrize("vcmi_ohms", [0.001, 300.0])
+def test_vtop_dip_follows_the_vcmi_resistance(tmp_path, vcmi_ohms):
+    top = 155.0
+    run = run_bench("settle.sp", tmp_path, caps=[10 * UNIT] * 12, top=top, values={"rcmi": vcmi_ohms})
+    assert run.figures["vtop_min_v"] == pytest.approx(0.4 - vtop_dip_v(top, vcmi_ohms=vcmi_ohms), abs=3e-3)
+
+
+# A known miss: with 3 pF units the dip decays in about 10 ns, and the bench reads it 3.1 mV shallow
+@pytest.mark.xfail(reason="the dip of 3 pF units decays too fast for the bench's steps")
+def test_vtop_dip_with_three_picofarad_units(tmp_path):
+    top = 155.0
+    run = run_bench("settle.sp", tmp_path, caps=[3 * UNIT] * 12, top=top)
+    assert run.figures["vtop_min_v"] == pytest.approx(0.4 - vtop_dip_v(top), abs=3e-3)
+
+
+def test_settle_fails_on_a_garbled_vcmi_resistance(tmp_path):
+    run = run_bench("settle.sp", tmp_path, values={"rcmi": "16x{"})
+    assert failed(run, "vtop_min_v")
 
 
 # A step when the VX switch opens counts against the charge at the end of the period
@@ -227,7 +258,7 @@ def test_ph1_excursion_is_the_coupled_dip(tmp_path, sign):
     standin.write_text(STANDIN.read_text().replace("* Units\n", coupling + "* Units\n", 1))
     run = run_bench("settle.sp", tmp_path, standin=standin, top=999.0)
     dip = 0.4 - run.figures["vtop_min_v"]
-    assert dip == pytest.approx(STEP * 1000 / (REFERENCE_OHMS + SWITCH_OHMS / 12 + 1000), rel=0.01)
+    assert dip == pytest.approx(vtop_dip_v(999.0), rel=0.01)
     assert run.figures["ph1_excursion_fc"] == pytest.approx(1e15 * farads * dip, rel=0.03)
 
 

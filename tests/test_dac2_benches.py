@@ -1,12 +1,13 @@
 """DAC2 benches on an ideal stand-in"""
 
 import math
+import re
 
 import pytest
 
 import test_benches
-from test_benches import (PH2_ON_NS, REFERENCE_OHMS, ROOT, STEP, SWITCH_OHMS, UNIT, dwa_model, failed,
-                          ratio_error_pct, run_bench)
+from test_benches import (PH2_ON_NS, REFERENCE_OHMS, ROOT, STEP, SWITCH_OHMS, UNIT, VCMI_OHMS, dwa_model, failed,
+                          ratio_error_pct, run_bench, vtop_dip_v)
 
 STANDIN = ROOT / "tests" / "cases" / "units" / "ideal_dac2.spice"
 UNITS = 4
@@ -87,6 +88,22 @@ def test_settle_time_just_past_the_limit(tmp_path):
     assert settle_ns(rise, 1.0) == pytest.approx(PH2_ON_NS - 210.0 + math.log(1e4) * 22.2)
     assert run.figures["settle_ns"] == pytest.approx(settle_ns(rise, 1.0), rel=0.02)
     assert run.figures["settle_ns"] > 200
+
+
+# VTOP's dip as the plates return, with the deck's own VCMI resistance and a larger one
+@pytest.mark.parametrize("vcmi_ohms", [None, 300.0])
+def test_vtop_dip_follows_the_vcmi_resistance(tmp_path, vcmi_ohms):
+    top = 999.0
+    values = {"rcmi": vcmi_ohms} if vcmi_ohms else None
+    run = run_bench("dac2_settle.sp", tmp_path, caps=[10 * UNIT] * UNITS, top=top, standin=STANDIN, values=values)
+    expected = 0.4 - vtop_dip_v(top, units=UNITS, vcmi_ohms=vcmi_ohms or VCMI_OHMS)
+    assert run.figures["vtop_min_v"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("deck", ["settle.sp", "dac2_settle.sp"])
+def test_settle_decks_drive_vcmi_through_the_datasheet_resistance(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    assert re.search(rf"^\.param .*\brcmi={VCMI_OHMS:g}\s*$", text, re.M)
 
 
 # DWA bench

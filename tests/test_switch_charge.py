@@ -7,9 +7,10 @@ from mbale import switch_charge as sc
 VDD_TT = 1.8
 OVERDRIVE_TT = VDD_TT - 0.4 - sc.THRESHOLD_TT
 
-# Figures of the settle bench at tt and ff_hot on the extracted dac1 (DAC1 datasheet, Settling): the drawn cell
-# from `signoff sim signoff/dac1.toml settle`, its copies from doc/figures/settle_variants.py on those run
-# folders, and the drawing of edb79d9, whose MDUMP took PH2 itself on its gate
+# Figures of the settle bench at tt and ff_hot on the extracted dac1 with VCMI ideal (DAC1 datasheet, Settling): the
+# drawn cell from `signoff sim signoff/dac1.toml settle`, which reads within 0.0003 fC of them with --at rcmi=1m, its
+# copies from doc/figures/settle_variants.py on those run folders, and the drawing of edb79d9, whose MDUMP took PH2
+# itself on its gate
 STEP_DRAWN_TT = -0.0789
 STEP_DUMMY_HELD_TT = 2.1444
 STEP_EDB79D9_TT = 2.2832

@@ -3,8 +3,10 @@
 Runs the deck of one `signoff sim signoff/dac1.toml settle` run folder again on copies of its extracted netlist,
 each with one edit, for the hand checks and the planted timing faults of the DAC1 datasheet (Settling). You run
 
-    signoff sim signoff/dac1.toml settle --corner tt,ff_hot
-    python3 doc/figures/settle_variants.py build/signoff/dac1.sim.settle/spec/settle/ff_hot build/variants
+    signoff sim signoff/dac1.toml settle --corner tt,ff_hot --at rcmi=1m
+    python3 doc/figures/settle_variants.py build/signoff/dac1.sim.settle/spec/settle/ff_hot_rcmi_1m build/variants
+
+VCMI is then ideal, as for the datasheet's variants.
 
 and it prints the period charge, step_fc, ph1_excursion_fc, settle_ns and vtop_min_v of every variant. The tool's start-up file, which sets
 ngbehavior=hsa, is copied from the run's spice folder.

@@ -22,6 +22,9 @@ Rreset VCMI reset {top}
 Sreset reset VTOP PH1 VSS ideal
 Rdump VX dump {top}
 Sdump dump VTOP PH2 VSS ideal
+* VTOP's capacitance to ground, as in the drawn cell. Without it the solver put one
+* point of VTOP far below ground where the switches close at PH2.
+Cvtop VTOP VSS 10f
 
 * Units
 X0 BOT0 VTOP SEL0 PH1 PH2 VREFP VREFN VDD VSS ideal_unit cap={cap0} rise={rise0}

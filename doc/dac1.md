@@ -13,17 +13,17 @@ You build it with `make gds`, which calls `mbale.blocks.dac1.dac1`. That draws t
 | Port | Layer | Place | Function |
 |---|---|---|---|
 | VX | met2 | upper terminal bar of the dummy, MDUMP and the T-switch's VX half, top right | summing node of the first integrator |
-| VCMI | met2 | lower terminal bar of MRESET, top right | top-plate reset level, 0.4 V |
+| VCMI | met2 | lower terminal bar of MRESET, top right | top-plate reset level, 0.4 V from a source of at most 16 Ω (see Limits of use) |
 | VREFP | met3 | upper rail below the array | reference, 1.3 V |
 | VREFN | met3 | lower rail below the array | reference, 0.3 V |
 | SEL0 to SEL11 | met3 | below the driver row, one per unit in unit order | unit selection from the DWA pointer (see Element selection), steady from before PH2 rises until PH2 falls |
-| PH1, PH2 | met3 | risers at the right edge | non-overlapping clocks, active high, 2.5 MHz or slower, PH2 high for at least 150 ns and low for at least 30 ns (see Limits of use) |
+| PH1, PH2 | met3 | risers at the right edge | non-overlapping clocks, active high, 2.5 MHz or slower, PH1 high for at least 100 ns and PH2 high for at least 150 ns (see Limits of use) |
 | VDD | met1 | upper rail of the driver row, carried up the right edge on met5 to the local gates at the top | 1.8 V supply of the drivers, the one-shot, the local gates and the n-wells |
 | VSS | met1 | lower rail of the driver row, joined to the guard ring | ground, substrate and dummy plates |
 
 ## Results
 
-Every figure below comes from the two-core CI run of Sign-off on the layout described here: `signoff run signoff/dac1.toml` for every row but one, and `signoff run signoff/dac1_rc.toml` for the settling row on the netlist with wire resistance (`settling_rc`). The `dac1` run ended OPEN only because the INL rows are not built yet. Its rows are judged on the netlist that Magic extracts from `dac1` with capacitance only. The mismatch column is the worst of 30 fixed-seed samples at tt.
+Every figure below comes from the runs of Sign-off on the layout described here, with VCMI through 16 Ω in the `settle` deck: `signoff run signoff/dac1.toml` for every row but one, and `signoff run signoff/dac1_rc.toml` for the settling row on the netlist with wire resistance (`settling_rc`). The `dac1` run ended OPEN only because the INL rows are not built yet. Its rows are judged on the netlist that Magic extracts from `dac1` with capacitance only. The mismatch column is the worst of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | 30 samples, worst |
 |---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below comes from the two-core CI run of Sign-off on the layout desc
 | `settling_rc` (ns), wire resistance | ≤ 200 | 102.00 | 68.55 | 135.95 | 88.15 | 81.80 | |
 | `dwa_level_error` (unit charges) | ≤ 0.1 | 0.0068 | 0.0044 | 0.0042 | 0.0112 | 0.0335 | |
 | `dwa_usage_spread` (selections) | ≤ 1 | 1 | 1 | 1 | 1 | 1 | |
-| `vtop_min` (V) | ≥ −0.2 | 0.120 | 0.086 | 0.181 | 0.172 | 0.018 | |
+| `vtop_min` (V), VCMI through 16 Ω, no capacitance on the reference pins | ≥ −0.2 | 0.078 | 0.060 | 0.156 | 0.114 | −0.016 | |
 | `unit_coupling` (fF) | ±1.0 | −0.297 | | | | | |
 
 The 30 samples spread from 0.0155 % to 0.0475 % in unit ratio and from 1.50 ppm to 6.17 ppm in code linearity. The coupling row is one figure for every corner, because extracted metal coupling does not move with the corner. `code_linearity`, `code_linearity_mc` and `settling_rc` are rows of the project's own, the last a copy of the settling row that `tests/test_configs.py` holds to the locked one. The DWA rows are judged on the pointer logic co-simulated with the extracted cell (see Element selection). The INL rows are listed in `signoff/pending`. The figures of the `settle` bench that no row judges are given under Settling.
@@ -53,6 +53,19 @@ The `units` bench and its post script also print these figures, which no row jud
 | `code_endpoint_ppm`, code charges against their own end-point line (ppm) | 21.7 | 19.9 | 20.0 | 19.5 | 23.2 |
 
 Over the 30 samples `code_deviation_fc` spreads from −0.636 fC to 0.559 fC and `code_endpoint_ppm` from 13.0 ppm to 78.4 ppm.
+
+## Limits of use
+
+The rows of Results hold under the conditions of their benches. These further conditions were found in runs outside CI, each on copies of the sign-off decks or with `signoff sim --at`, with the one change named.
+
+| Condition | What was seen |
+|---|---|
+| VCMI from a source of at most 16 Ω | `signoff sim` of the `settle` bench at every corner with `--at rcmi=` 1 mΩ to 100 Ω: DAC1's rows held up to 30 Ω on both netlists, and with 100 Ω its settling row failed at tt, ff_cold and ff_hot. DAC2 sets the limit (see the DAC2 datasheet). |
+| PH1 high for at least 100 ns | with wire resistance at ss_hot and VCMI through 16 Ω, code 0 after code 12 read −1.56 fC with a PH1 of 100 ns, −6.71 fC with 80 ns and −4053 fC with 20 ns, against −0.90 fC after a PH1 of 180 ns and a band of 2.81 fC. The plates of the previous code return to VREFN only in PH1, so PH2 low for only 30 ns fails. |
+| PH2 high for at least 150 ns | with PH2 shortened at 2.5 MHz, `code_linearity` at ss_hot read 1.46, 4.54, 9.92 and 28.8 ppm for 188, 148, 128 and 108 ns of PH2, and 26.3 ppm at ss_cold for 108 ns, on the drawing with the 16-finger VCMI switch, which changes neither the PH2 path nor the one-shot |
+| VREFP and VREFN each through 100 Ω, with no capacitance added on the pins | capacitance on the pins fails. With 50 pF from each pin to ground and VCMI through 16 Ω, `vtop_min_v` read −0.344 V at tt and −0.393 V at ff_hot on the netlist with capacitance only, against the −0.2 V of its row, and `settle_ns` read 611.5 ns at ff_cold with wire resistance. |
+
+The PH1 figures come from a copy of the `settle` deck, run by `signoff sim` from a configuration outside the repository, whose clocks give 200 ns of PH2 at code 12, the PH1 named, 200 ns of PH2 at code 0 and 180 ns of PH1. It reads the charge of the code-0 period under `chgtol=1e-16`, and at reltol 1e-6 with steps of at most 0.1 ns it read −1.5595 fC for 100 ns and −6.741 fC for 80 ns. Beyond the charge after 180 ns, the error falls by a factor of 8.8 every 20 ns from 60 ns to 100 ns (−51.19, −5.80 and −0.66 fC), a time constant of 9.19 ns. By hand, the PH1 path from the plates with wire resistance in the guide "DAC1 charge path time constant", 310.21 Ω at ss_hot, and the 16 Ω of VCMI give 326.2 Ω · 28.13 pF = 9.18 ns. The `units` and `dwa` benches hold VCMI with an ideal source.
 
 ## Code linearity
 
@@ -128,7 +141,7 @@ A capacitor on VTOP was not drawn. The 10 pF that the trace needed for 19 ppm wo
 
 VX is held by two switches in parallel. MBOOST, 8 fingers of 5 µm, carries the large current while the plates move. A one-shot turns it on with PH2 and off when its delay node has charged, 20 ns to 56 ns later (on the extracted cell of edb79d9 GF crossed 0.9 V falling 32.8 ns after the PH2 edge at tt, 55.9 ns at ss_hot, 48.9 ns at ss_cold, 19.7 ns at ff_cold and 27.5 ns at ff_hot, read on copies of the settle runs). The charge it leaves as it opens while the plates hold the code goes to VX and VTOP like any other, but MDUMP is still on, so the part on VTOP returns to VX over the next 130 ns or more and none of it depends on the code at the end of PH2. MDUMP, one finger of 2.5 µm with PH2 on its gate, stays on for all of PH2 and is the only switch that opens while the plates hold the code. Its charge is 1/32 of the first drawing's 80 µm switch.
 
-The VCMI switch MRESET opens at the end of PH1, when every plate is at VREFN, so its charge does not depend on the code. The part of it that stays on VTOP reaches VX in the next PH2, and with the first drawing's 16 fingers it gave a code-0 charge of −38 fC to −45 fC a period. The first drawing's 80 µm VX switch had left about as much of the opposite sign, and the two nearly cancelled (+0.10 fC to +0.16 fC). That charge is an offset in the loop. But against a unit charge measured alone, which holds it too, it reads as a level error of 11 · 44.67 / 1813.97 = 0.27 unit at code 12 at ff_hot, above the 0.1 unit of the DWA level error row. MRESET is therefore drawn with 3 fingers of 5 µm, which left −7.3 fC to −9.7 fC in the drawing before the settling redraw (0.058 unit at code 12 at ff_hot read the same way). It still holds VTOP above 0.018 V while the 12 plates return at ff_hot, against the −0.2 V of the `vtop_min` row.
+The VCMI switch MRESET opens at the end of PH1, when every plate is at VREFN, so its charge does not depend on the code. The part of it that stays on VTOP reaches VX in the next PH2, and with the first drawing's 16 fingers it gave a code-0 charge of −38 fC to −45 fC a period. The first drawing's 80 µm VX switch had left about as much of the opposite sign, and the two nearly cancelled (+0.10 fC to +0.16 fC). That charge is an offset in the loop. But against a unit charge measured alone, which holds it too, it reads as a level error of 11 · 44.67 / 1813.97 = 0.27 unit at code 12 at ff_hot, above the 0.1 unit of the DWA level error row. MRESET is therefore drawn with 3 fingers of 5 µm, which left −7.3 fC to −9.7 fC in the drawing before the settling redraw (0.058 unit at code 12 at ff_hot read the same way). It still holds VTOP above −0.016 V while the 12 plates return at ff_hot with VCMI through 16 Ω (0.018 V with VCMI ideal), against the −0.2 V of the `vtop_min` row.
 
 The settling redraw (see Settling) keeps this scheme. MBOOST became a T-switch of two such 8-finger halves in series with a hold switch on their middle node, and MDUMP takes DG, a local buffered copy of PH2, with a 1.4 µm dummy on VX beside it. The dummy's charge is taken at PH2's rise and returned at its fall, so it cancels within every period and does not depend on the code. The code-0 charge fell from −7.3 fC to −9.7 fC to the figures of `offset_fc` under Results.
 
@@ -153,18 +166,6 @@ The code charges at tt are these, from the sign-off run.
 | 12 | 25132.807 | −0.0198 | 0.00 | 0.00 |
 
 The end-point column follows the systematic differences of the 12 units, which span 2094.21 fC to 2094.69 fC at tt without the code-0 charge, and not the code.
-
-### Limits of use
-
-The linearity rests on conditions that the specification does not name. These were found by an independent review of the change, on copies of the sign-off decks at the corners named, and were not run in CI.
-
-| Condition | What was seen |
-|---|---|
-| PH2 high for at least 150 ns | with PH2 shortened at 2.5 MHz, `code_linearity` at ss_hot read 1.46, 4.54, 9.92 and 28.8 ppm for 188, 148, 128 and 108 ns of PH2, and 26.3 ppm at ss_cold for 108 ns |
-| PH2 low for at least 30 ns | the one-shot's pulse was unchanged down to 30 ns of PH2 low, narrowed at ss_hot below that, and did not fire at 10 ns |
-| no more than about 50 pF from each reference pin to ground behind its 100 Ω | at ss_hot `code_linearity` read 2.3, 6.3, 34.5 and 167 ppm with 20, 50, 100 and 200 pF, and settling about the end of PH2 117.7, 182.0 and 238.2 ns with 50, 100 and 200 pF |
-
-These runs were made on the drawing with the 16-finger VCMI switch, which changes neither the PH2 path nor the one-shot.
 
 ## Unit and code charges
 
@@ -229,7 +230,7 @@ The fault `tests/faults/dwa_wrap.patch` makes the pointer run over 16 positions 
 
 ## Settling
 
-The `settle` bench selects all 12 units, steps them from VREFN to VREFP in one PH2 after a reset PH1, and returns them in the following PH1. Its PH2 lasts 600 ns, three times the PH2 of a 2.5 MHz clock, so that a step slower than the 200 ns of the settling row reads as such. VREFP and VREFN are each driven through 100 Ω from ideal sources, and VX is held at VCMI by the same ideal source and meter as in the `units` bench, read from the end of the reset PH1. `settle_ns` is the time from the start of the PH2 edge until the charge stays within 0.01 % of its value at the end of the period, over PH2 and the PH1 after it, as the row words it. The bench also prints these figures, which no row judges.
+The `settle` bench selects all 12 units, steps them from VREFN to VREFP in one PH2 after a reset PH1, and returns them in the following PH1. Its PH2 lasts 600 ns, three times the PH2 of a 2.5 MHz clock, so that a step slower than the 200 ns of the settling row reads as such. VREFP and VREFN are each driven through 100 Ω from ideal sources, VCMI through 16 Ω (see Limits of use), and VX is held at VCMI by the same ideal source and meter as in the `units` bench, read from the end of the reset PH1. `settle_ns` is the time from the start of the PH2 edge until the charge stays within 0.01 % of its value at the end of the period, over PH2 and the PH1 after it, as the row words it. The bench also prints these figures, which no row judges.
 
 | Figure | Meaning |
 |---|---|
@@ -238,21 +239,21 @@ The `settle` bench selects all 12 units, steps them from VREFN to VREFP in one P
 | `ph1_excursion_fc` | widest distance of the charge from its value at the end of the period, from the end of PH2 to the end of the period, mostly while VTOP dips as the plates return in PH1 |
 | `vtop_min_v` | lowest VTOP over the whole period |
 
-The band is 0.01 % of the period charge, 2.23 fC at the ff corners and 2.51 fC to 2.81 fC elsewhere. The row therefore holds only if the transfer has settled by 200 ns and both `step_fc` and `ph1_excursion_fc` stay inside the band. The drawing keeps each of them under half of it at every corner on both netlists.
+The band is 0.01 % of the period charge, 2.23 fC at the ff corners and 2.51 fC to 2.81 fC elsewhere. The row therefore holds only if the transfer has settled by 200 ns and both `step_fc` and `ph1_excursion_fc` stay inside the band.
 
 ### Results
 
-Both netlists come from the layout described here. The capacitance-only figures are those of `signoff run signoff/dac1.toml` in the CI run of Sign-off, which judges the `settling` row, and the wire-resistance figures those of `signoff run signoff/dac1_rc.toml` in the same run, which judges the `settling_rc` row of the same wording.
+Both netlists come from the layout described here. The capacitance-only figures are those of `signoff run signoff/dac1.toml` in Sign-off, which judges the `settling` row, and the wire-resistance figures those of `signoff run signoff/dac1_rc.toml`, which judges the `settling_rc` row of the same wording.
 
 | Corner | Band (fC) | `settle_ns`, capacitance only | `settle_ns`, wire resistance | `step_fc`, capacitance only / wire resistance (fC) | `ph1_excursion_fc`, capacitance only / wire resistance (fC) | `vtop_min_v`, capacitance only / wire resistance (V) |
 |---|---|---|---|---|---|---|
-| tt | 2.51 | 73.95 | 102.00 | −0.079 / −0.070 | 0.483 / 0.689 | 0.120 / 0.124 |
-| ss_hot | 2.81 | 115.35 | 68.55 | −0.101 / −0.092 | 0.573 / 0.714 | 0.086 / 0.091 |
-| ss_cold | 2.81 | 102.50 | 135.95 | −0.066 / −0.058 | 0.375 / 0.511 | 0.181 / 0.180 |
-| ff_cold | 2.23 | 69.80 | 88.15 | −0.040 / −0.040 | 0.380 / 0.638 | 0.172 / 0.173 |
-| ff_hot | 2.23 | 50.85 | 81.80 | −0.097 / −0.094 | 0.716 / 0.865 | 0.018 / 0.059 |
+| tt | 2.51 | 73.95 | 102.00 | −0.079 / −0.070 | 0.924 / 1.064 | 0.078 / 0.088 |
+| ss_hot | 2.81 | 115.35 | 68.55 | −0.101 / −0.092 | 0.827 / 0.950 | 0.060 / 0.065 |
+| ss_cold | 2.81 | 102.50 | 135.95 | −0.066 / −0.058 | 0.634 / 0.754 | 0.156 / 0.153 |
+| ff_cold | 2.23 | 69.80 | 88.15 | −0.039 / −0.040 | 1.033 / 1.133 | 0.114 / 0.126 |
+| ff_hot | 2.23 | 50.85 | 81.80 | −0.097 / −0.094 | 1.158 / 1.210 | −0.016 / 0.028 |
 
-Both rows are met at every corner, at worst 115.35 ns at ss_hot with capacitance only and 135.95 ns at ss_cold with wire resistance. The largest step is 0.10 fC, 4 % of the band, and the largest PH1 excursion 0.865 fC at ff_hot with wire resistance, 39 % of the band. At ss_hot the wire-resistance netlist settles sooner than the capacitance-only one (68.55 ns against 115.35 ns), which was not traced.
+Both rows are met at every corner, at worst 115.35 ns at ss_hot with capacitance only and 135.95 ns at ss_cold with wire resistance. The largest step is 0.10 fC, 4 % of the band, and the largest PH1 excursion 1.210 fC at ff_hot with wire resistance, 54 % of the band. With VCMI ideal the same excursion read 0.865 fC, so VCMI's 16 Ω adds 0.35 fC, 15 % of the band there. Copies of the tt and ff_hot runs at reltol 1e-6 with steps of at most 0.1 ns read `settle_ns` 74.35 ns and 51.92 ns with capacitance only and 82.13 ns at ff_hot with wire resistance, with the PH1 excursion within 0.003 fC and VTOP within 0.3 mV of the figures above. At ss_hot the wire-resistance netlist settles sooner than the capacitance-only one (68.55 ns against 115.35 ns), which was not traced.
 
 ### How the transfer settles
 
@@ -276,7 +277,7 @@ By hand, from the kit's card of nfet_01v8 in the 1 µm to 3 µm bin (toxe 4.148 
 
 ### The PH1 excursion
 
-While the 12 plates return to VREFN in PH1, MRESET holds VTOP, which dips to 0.018 V at ff_hot. Whatever capacitance joins VTOP to VX carries that dip into VX. In the drawing before, the 40 µm VX switch put the S and D strips of its 8 fingers side by side, and Magic extracted 8.0 fF from VX to VTOP, so the dip moved the charge in VX by 3.2 fC at ff_hot. The T-switch puts MID between VTOP and VX, and MHOLD holds MID at VCMI while GF is low, so VX sees VTOP only through 0.968 fF of wiring and MDUMP. By hand that wiring carries 0.968 fF · (0.4 V − 0.018 V) = 0.37 fC at ff_hot, and leaving it out of the netlist lowers the excursion by 0.32 fC. The rest, 0.40 fC, passes through the two halves' gate GF, which bounces while VTOP falls fast. Leaving out either half takes 0.26 fC of it away. With MHOLD's gate held low the excursion grows only from 0.716 fC to 0.853 fC at ff_hot, but MID then floats once GF has fallen, and the code linearity reads up to 206 ppm (Planted faults), so the hold switch is needed for the code charges rather than for the settling row.
+The figures of this section and of the variants above were taken while the deck held VCMI ideal, to study the coupling alone. With `--at rcmi=1m` the drawn cell reads them again within 0.0003 fC and 0.01 mV at tt and ff_hot. While the 12 plates return to VREFN in PH1, MRESET holds VTOP, which dips to 0.018 V at ff_hot. Whatever capacitance joins VTOP to VX carries that dip into VX. In the drawing before, the 40 µm VX switch put the S and D strips of its 8 fingers side by side, and Magic extracted 8.0 fF from VX to VTOP, so the dip moved the charge in VX by 3.2 fC at ff_hot. The T-switch puts MID between VTOP and VX, and MHOLD holds MID at VCMI while GF is low, so VX sees VTOP only through 0.968 fF of wiring and MDUMP. By hand that wiring carries 0.968 fF · (0.4 V − 0.018 V) = 0.37 fC at ff_hot, and leaving it out of the netlist lowers the excursion by 0.32 fC. The rest, 0.40 fC, passes through the two halves' gate GF, which bounces while VTOP falls fast. Leaving out either half takes 0.26 fC of it away. With MHOLD's gate held low the excursion grows only from 0.716 fC to 0.853 fC at ff_hot, but MID then floats once GF has fallen, and the code linearity reads up to 206 ppm (Planted faults), so the hold switch is needed for the code charges rather than for the settling row.
 
 ### Remedies tried
 
@@ -312,7 +313,7 @@ With its gate on GF, MHOLD ties MID to VCMI while the T-switch conducts, so abou
 
 ## Charge measurement
 
-The meter deck is proven on ideal parts. `tests/test_benches.py` runs the `units` deck on `tests/cases/units/ideal_dac1.spice`, a stand-in with linear capacitors and ideal switches, with one unit of exactly 1.02 times the others. It reads 1.0200 within 10 ppm under the deck's own solver settings and under `reltol=1e-5 maxord=1`, and reads each code as the sum of its capacitors within 10 ppm. The same file checks `ratio_error_pct` with the worst unit first, last, large and small, `plate_error_uv` against a single RC by hand, and `settle_ns` and `vtop_min_v` against the time constant and the divider of an ideal path, among them a path that settles in 205 ns and one whose VTOP dips to −0.21 V, each just past its row's limit. The hand value of `plate_error_uv` is that of the worst period, code 12, where the other 11 plates pull VREFP down for 100 Ω · 11 pF at the PH2 edge and so start the slow plate that much later.
+The meter deck is proven on ideal parts. `tests/test_benches.py` runs the `units` deck on `tests/cases/units/ideal_dac1.spice`, a stand-in with linear capacitors and ideal switches, with one unit of exactly 1.02 times the others. It reads 1.0200 within 10 ppm under the deck's own solver settings and under `reltol=1e-5 maxord=1`, and reads each code as the sum of its capacitors within 10 ppm. The same file checks `ratio_error_pct` with the worst unit first, last, large and small, `plate_error_uv` against a single RC by hand, and `settle_ns` and `vtop_min_v` against the time constant and the divider of an ideal path, among them a path that settles in 205 ns and one whose VTOP dips to −0.21 V, each just past its row's limit. The divider holds the deck's 16 Ω of VCMI, and a second run with 300 Ω checks that the resistor sits in the reset path. The stand-in carries 10 fF from VTOP to ground, without which the solver put one point of VTOP far below ground where the ideal switches close at PH2. One case is a listed miss: with 3 pF units the dip decays in about 10 ns and the bench reads it 3.1 mV shallow. The hand value of `plate_error_uv` is that of the worst period, code 12, where the other 11 plates pull VREFP down for 100 Ω · 11 pF at the PH2 edge and so start the slow plate that much later.
 
 On the extracted cell the charge is sensitive to how the solver steps. With 1 ns ramps drawn as plain PULSE sources the solver crossed the turn-off of the first drawing's VX switch in steps of up to 0.3 ns, single unit charges moved by up to 5 fC between solver settings, and 8 of 30 samples read 0.18 % to 0.23 % in unit ratio. The deck therefore draws both falls of the clocks as five 200 ps steps. Ten steps of 100 ps, as in the first deck, gave a ratio error 0.0001 % higher and a code linearity 0.04 ppm higher on the drawn cell at tt. With the narrow VX switch the plates also settle over most of each phase at the slow corners, and with the solver's steps up to 20 ns the code charges kept that settling in them: on a 5 µm switch at ss_hot the code linearity read 69.6 ppm with 20 ns steps and 6.5 ppm with 2 ns or 1 ns steps. The deck therefore limits the step to 2 ns.
 
@@ -400,7 +401,10 @@ These runs were made on the layout described here.
 
 | Command | Result | Duration |
 |---|---|---|
-| `.ci/run` on a clean clone of c4f1459, under `taskset` on two cores with an empty HOME | exit 0: `make check-dwa` 1986 checks passed, `make check-layout` 2 arrays passed, `make test` 618 passed and 3 expected failures, the `dac1` and primitives runs OPEN with only the rows of `signoff/pending` open, and the `dac1_rc` run PASS | 42 min 12 s, 79.7 min of processor time for the whole run |
+| `signoff run signoff/dac1.toml -j 6`, with VCMI through 16 Ω in the `settle` deck | OPEN: drc, lvs and pex pass for `dac1_array` and `dac1`, the area goal passes, every row but the INL rows is met with the figures of Results, and the 17 planted faults are caught with the figures given in this datasheet | 1055 s, of which spec 560 s and faults 495 s |
+| `signoff run signoff/dac1_rc.toml -j 6`, the same | PASS: drc, lvs and pex pass for `dac1` with wire resistance, and `settling_rc` is met at every corner | 123 s |
+| `signoff sim signoff/dac1.toml settle` and the same on `signoff/dac1_rc.toml`, at every corner with `--at rcmi=1m,5,10,15,20,30,100` | the VCMI row of Limits of use | 401 s on one core and 887 s on four |
+| `.ci/run` on a clean clone of c4f1459, with VCMI ideal in the `settle` deck, under `taskset` on two cores with an empty HOME | exit 0: `make check-dwa` 1986 checks passed, `make check-layout` 2 arrays passed, `make test` 618 passed and 3 expected failures, the `dac1` and primitives runs OPEN with only the rows of `signoff/pending` open, and the `dac1_rc` run PASS | 42 min 12 s, 79.7 min of processor time for the whole run |
 | `signoff run signoff/dac1.toml`, within that run | OPEN: drc, lvs and pex pass for `dac1_array` and `dac1`, the area goal passes, every row but the INL rows is met, and the 17 planted faults are caught | 2235 s, of which spec 1474 s and faults 761 s |
 | `signoff run signoff/dac1_rc.toml`, within that run | PASS: drc, lvs and pex pass for `dac1` with wire resistance, and `settling_rc` is met at every corner | 246 s, of which spec 245 s |
 | `signoff run signoff/primitives.toml`, within that run | OPEN: drc, lvs and pex pass for all 16 test cells; no row judges them yet | 8 s |
@@ -408,7 +412,7 @@ These runs were made on the layout described here.
 | `signoff sim signoff/dac1.toml units --corner tt --samples 0 --at rref=1m` | 1.505 ppm of code linearity with 1 mΩ references | not timed alone |
 | `signoff sim signoff/dac1.toml switch_check --corner ss_cold` | the second column of the switch-level check, unchanged by the redraw | 7 s |
 | `signoff sim signoff/dac1.toml switch_resistance --corner tt` | `r_mp`, `r_mdump`, `r_mn` and `r_mreset` as in the guide "DAC1 charge path time constant", because in DC GF is low and the T-switch is off | 7 s |
-| `python3 doc/figures/settle_variants.py` on the tt and ff_hot folders of `signoff sim signoff/dac1.toml settle` | the variants of Settling | about 90 s for each corner |
+| `python3 doc/figures/settle_variants.py` on the tt and ff_hot folders of `signoff sim signoff/dac1.toml settle`, run while the deck held VCMI ideal (now `--at rcmi=1m`) | the variants of Settling | about 90 s for each corner |
 
 `make switch-check`, with wire resistance, was not run again after the redraw. The `dac1` run has 35 `units` runs for its rows and 15 for the three faults on the unit ratio and code linearity rows, 5 `settle` runs for its row and 5 for the `dummy_in_phase` fault, 5 `dwa` runs for its rows and 5 for the wrap fault, and the coupling command. Each `units` run takes about twice as long as before the redraw, because of the charge tolerance that the drawing needs (Charge measurement), so the `dac1` run took about 75 processor-minutes, above the 40 minutes that the review set for it. The plan's 10 s for one `units` run and 15 min of one core for the whole `dac1` run are missed as well. The redrawn cell extracts 323 transistors.
 

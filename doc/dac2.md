@@ -15,21 +15,19 @@ You build both cells with `make gds`, which calls `mbale.blocks.dac2.dac2_array`
 | Port | Layer | Place | Function |
 |---|---|---|---|
 | VX | met2 | upper terminal bar of the dummy, MDUMP and the T-switch's VX half, top right | summing node of the second integrator |
-| VCMI | met2 | lower terminal bar of MRESET, top right | top-plate reset level, 0.4 V |
+| VCMI | met2 | lower terminal bar of MRESET, top right | top-plate reset level, 0.4 V from a source of at most 16 Ω (see Limits of use) |
 | VREFP | met3 | upper rail below the array | reference, 1.3 V |
 | VREFN | met3 | lower rail below the array | reference, 0.3 V |
 | SEL0 to SEL3 | met3 | below the driver row, one per unit in unit order | unit selection from the DWA pointer for 4 elements, steady from before PH2 rises until PH2 falls |
-| PH1, PH2 | met3 | risers at the right edge | non-overlapping clocks, active high, as for DAC1 |
+| PH1, PH2 | met3 | risers at the right edge | non-overlapping clocks, active high, 2.5 MHz or slower, PH1 high for at least 40 ns, with edges of about 1 ns as in the benches, because the 0.15 ns edges of a clock buffer fail the settling row (see Limits of use) |
 | VDD | met1 | upper rail of the driver row, carried up the right edge on met5 to the local gates at the top | 1.8 V supply of the drivers, the one-shot, the local gates and the n-wells |
 | VSS | met1 | lower rail of the driver row, joined to the guard ring | ground, substrate and dummy plates |
 
 `dac2_array` alone has the ports VTOP (met5), BOT0 to BOT3 (met3) and VSS (met4, the dummies).
 
-The limits of use of the DAC1 datasheet (PH2 high for at least 150 ns, low for at least 30 ns, and no more than about 50 pF on each reference pin behind its 100 Ω) were found on DAC1 and were not run again on DAC2.
-
 ## Results
 
-Every figure below comes from `signoff run signoff/dac2.toml` on the layout described here, run on eight cores on the sources of commit eab2ccc before two comments of its decks were reworded. The same run within `.ci/run` on a clean clone of 5618ac6 gave the same value for every row, corner and sample, and the same figure for every fault (see Sign-off). The rows are judged on the netlist that Magic extracts from `dac2` with wire resistance (`parasitics = "rc"`). The mismatch column is the worst of 30 fixed-seed samples at tt.
+Every figure below comes from `signoff run signoff/dac2.toml` on the layout described here, with the `settle` deck driving VCMI through 16 Ω (see Sign-off). The rows are judged on the netlist that Magic extracts from `dac2` with wire resistance (`parasitics = "rc"`). The mismatch column is the worst of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | 30 samples, worst |
 |---|---|---|---|---|---|---|---|
@@ -49,16 +47,28 @@ The 30 samples spread from 0.0009 % to 0.0346 % in unit ratio. The benches also 
 | `code_linearity_ppm` | 4.17 | 7.16 | 2.39 | 8.33 | 7.38 |
 | `plate_error_uv`, worst selected plate from VREFP at the end of PH2 (µV) | 0.005 | 0.731 | 0.115 | 0.003 | 0.004 |
 | `ph2_settle_ns`, settling about the charge at the end of PH2 | 74.70 | 137.20 | 103.35 | 46.05 | 69.05 |
-| `ph1_excursion_fc`, widest excursion in PH1 (band 0.84 fC at tt) | 0.266 | 0.289 | 0.246 | 0.250 | 0.355 |
-| `vtop_min_v`, lowest VTOP over the period in which the 4 plates step up and back (V) | 0.300 | 0.291 | 0.320 | 0.311 | 0.252 |
+| `ph1_excursion_fc`, widest excursion in PH1 (band 0.84 fC at tt, 0.74 fC at ff) | 0.536 | 0.408 | 0.355 | 0.683 | 0.717 |
+| `vtop_min_v`, lowest VTOP over the period in which the 4 plates step up and back (V) | 0.264 | 0.269 | 0.298 | 0.260 | 0.210 |
 
 The worst level error is at code 4 at every corner, and it is set by the code-0 charge. Each unit charge read alone holds the code-0 charge once, so a period of code n reads (n − 1) code-0 charges short of n mean units. At ff_hot that is 3 × 14.45 fC / 1843.86 fC = 0.0235 unit, against the 0.0236 unit that the post script reads. In the loop the code-0 charge is an offset, which the first stage's gain divides.
+
+## Limits of use
+
+The rows of Results hold under the conditions of their benches. These further conditions were found in runs outside CI on the netlist with wire resistance, with the one change named.
+
+| Condition | What was seen |
+|---|---|
+| VCMI from a source of at most 16 Ω | `signoff sim signoff/dac2.toml settle --at rcmi=...` at every corner: with 16 Ω `ph1_excursion_fc` read 0.717 fC at ff_hot against its band of 0.742 fC (0.716 fC at reltol 1e-6 with steps of at most 0.1 ns), with 17 Ω 0.743 fC, so the settling row failed, and with 18 Ω it failed at ff_cold as well |
+| PH1 high for at least 40 ns | at ss_hot with VCMI through 16 Ω, code 0 after code 4 read −9.500 fC with a PH1 of 40 ns and −34.88 fC with 20 ns, against −9.478 fC after a PH1 of 180 ns and a band of 0.94 fC, from the same copy of the `settle` deck as in the DAC1 datasheet, Limits of use |
+| clock edges of about 1 ns | with every edge of PH1 and PH2 drawn 0.15 ns long, within the 0.11 ns to 0.31 ns fall that the kit's timing library gives for `sky130_fd_sc_hd__clkbuf_4` into 51 fF to 163 fF at tt, and VCMI through 16 Ω, `settle_ns` read 599.15 ns to 599.3 ns at all five corners, the last excursion falling within the PH2 fall |
+
+The PH2 length and the reference pins' capacitance of the DAC1 datasheet's Limits of use were not run on DAC2.
 
 ## Top-plate switches
 
 DAC2 first used DAC1's top-plate switches unchanged. On that drawing the settling row read 57.05 ns at tt and 599.8 ns at ff_cold and ff_hot, in the first `signoff run signoff/dac2.toml`. The charge of a period is a third of DAC1's, so the row's band of 0.01 % is 0.74 fC at the fast corners against DAC1's 2.2 fC. Two excursions reach past it. The first is a glitch of −0.89 fC for about 0.1 ns while PH2 falls, when the dummy turns on and MDUMP turns off one inverter delay apart and the bottom-plate switches open. The second is the dip of VTOP in PH1 while the plates return, which reached −0.741 fC at ff_hot, 0.002 fC inside the band.
 
-These remedies were run as copies of the sign-off run folders of that drawing, with the device widths changed in the extracted netlist.
+These remedies were run as copies of the sign-off run folders of that drawing, with VCMI ideal and the device widths changed in the extracted netlist.
 
 | Change to the extracted `dac2` | `settle_ns` | `ph1_excursion_fc` | Outcome |
 |---|---|---|---|
@@ -70,7 +80,7 @@ These remedies were run as copies of the sign-off run folders of that drawing, w
 | the same, and MRESET of twice the width | 44.55 to 132.10 | 0.500 at ff_hot | 33 % to spare |
 | drawn with MDUMP 1.25 µm, dummy 0.7 µm and MRESET of 3 fingers, in layout and schematic | 46.9 (ff_cold) to 135.6 (ss_hot) | 0.645 at ff_hot | meets the row with 13 % to spare |
 
-The last row was drawn and run after the design was finished, as a probe of the review. The drawn DAC2 takes the row before it: MDUMP of one 1.25 µm finger, its dummy of one 0.7 µm finger and MRESET of six fingers of 5 µm. The wider MRESET leaves more charge on VTOP when it opens at the end of PH1, so the code-0 charge grew from −0.9 fC to −9.2 fC at tt. It enters the level error as above, and `units` runs at ff_hot, ss_hot and ff_cold of the trial netlists gave a unit ratio of at most 0.0070 %. The drawn cell reads `ph1_excursion_fc` 0.355 fC at ff_hot, below the 0.500 fC of its trial, because the trial scaled only the width of MRESET's fingers in the netlist.
+The last row was drawn and run after the design was finished, as a probe of the review. The drawn DAC2 takes the row before it: MDUMP of one 1.25 µm finger, its dummy of one 0.7 µm finger and MRESET of six fingers of 5 µm. The wider MRESET leaves more charge on VTOP when it opens at the end of PH1, so the code-0 charge grew from −0.9 fC to −9.2 fC at tt. It enters the level error as above, and `units` runs at ff_hot, ss_hot and ff_cold of the trial netlists gave a unit ratio of at most 0.0070 %. With VCMI ideal the drawn cell read `ph1_excursion_fc` 0.355 fC at ff_hot, below the 0.500 fC of its trial, because the trial scaled only the width of MRESET's fingers in the netlist.
 
 | Switch | DAC1 | DAC2 |
 |---|---|---|
@@ -82,7 +92,7 @@ The last row was drawn and run after the design was finished, as a probe of the 
 
 ## Benches
 
-The three benches are DAC1's, made for four units. Each holds VX at VCMI with an ideal source, copies that source's current into a 10 pF meter capacitor and reads the meter as a voltage at the end of each period. VREFP and VREFN are each driven through 100 Ω from ideal sources. The DAC1 datasheet (Charge measurement) gives the method and its solver settings.
+The three benches are DAC1's, made for four units. Each holds VX at VCMI with an ideal source, copies that source's current into a 10 pF meter capacitor and reads the meter as a voltage at the end of each period. VREFP and VREFN are each driven through 100 Ω from ideal sources. The `settle` bench drives VCMI through 16 Ω, and the other two hold it with an ideal source. The DAC1 datasheet (Charge measurement) gives the method and its solver settings.
 
 | Bench | Deck | What it does |
 |---|---|---|
@@ -92,7 +102,7 @@ The three benches are DAC1's, made for four units. Each holds VX at VCMI with an
 
 The `dwa` sequence has 16 periods: code 0, code 1 four times, which selects each unit alone once, then 0, 4, 0, 3, 2, 4, 1, 3, 0, 2 and 3. It steps from 0 to full scale and back, and the pointer turns six times. The code changes 5 ns after PH1 rises and STROBE rises at 100 ns of every PH1, as for DAC1. The post script `mbale.checks.dwa` prints `level_error_units` and `usage_spread`.
 
-`tests/test_dac2_benches.py` proves the three decks on `tests/cases/units/ideal_dac2.spice`, a stand-in with linear capacitors and ideal switches. A unit of exactly 1.02 times the others reads 1.0200 within 10 ppm, codes read as the sums of their units, the worst unit is found high first and last, 0.20236 % is read for a unit just past the limit, `settle_ns` matches 0.5 ns + ln(10⁴)·τ of the stand-in's path within 2 % and reads 204.9 ns for a path just past the limit, and the level error of a sequence with unequal units matches its hand value, 0.0199 unit. The wrap fault of the pointer reads 4.0 units.
+`tests/test_dac2_benches.py` proves the three decks on `tests/cases/units/ideal_dac2.spice`, a stand-in with linear capacitors and ideal switches. A unit of exactly 1.02 times the others reads 1.0200 within 10 ppm, codes read as the sums of their units, the worst unit is found high first and last, 0.20236 % is read for a unit just past the limit, `settle_ns` matches 0.5 ns + ln(10⁴)·τ of the stand-in's path within 2 % and reads 204.9 ns for a path just past the limit, VTOP's dip as the plates return matches the divider of the reset and reference paths with the deck's 16 Ω of VCMI and with 300 Ω, and the level error of a sequence with unequal units matches its hand value, 0.0199 unit. The wrap fault of the pointer reads 4.0 units.
 
 ## Planted faults
 
@@ -122,7 +132,7 @@ A review of the finished design drew nine edits of DAC2 in copies of the project
 
 | Edit | What moved |
 |---|---|
-| MRESET of 3 fingers again, in layout and schematic | every row is met; `ph1_excursion_fc` rises to 0.645 fC at ff_hot, so the six fingers are a margin that no row holds |
+| MRESET of 3 fingers again, in layout and schematic | with VCMI ideal in the `settle` deck every row was met and `ph1_excursion_fc` rose to 0.645 fC at ff_hot, so the six fingers were a margin that no row held; with VCMI through 16 Ω this edit was not run again |
 | SEL1 and SEL2 exchanged at the ports, in the layout only | nothing; the four units are alike and the bottom-plate nets of `dac2` carry no labels, so no check can tell which unit a SEL pin drives |
 | MHOLD's gate on GF, in layout and schematic (now the `dac2_hold_on_gf` fault) | caught only by the settling row at ff_hot; at tt the unit ratio read 0.1705 % and `code_linearity_ppm` 443.75, and no row of DAC2 judges code linearity |
 
@@ -132,9 +142,11 @@ DAC1's own rows on code linearity, VTOP's lowest point and each unit's coupling 
 
 | Command | Result | Duration |
 |---|---|---|
-| `.ci/run` on a clean clone of 5618ac6, under `taskset` on two cores with an empty HOME | exit 0: `make test` 741 passed and 3 expected failures, the `dac2` run SIGNOFF PASS, the `dac1_rc` run PASS, and the `dac1` and primitives runs OPEN with only the rows of `signoff/pending` open | 4305 s (71.8 min), 134 min of processor time |
-| `signoff run signoff/dac2.toml`, within that run | SIGNOFF PASS, with the figures of the run below | 1827 s (spec 1313 s, faults 513 s) |
-| `signoff run signoff/dac2.toml` on eight cores, on the layout described here | SIGNOFF PASS: drc, lvs and pex pass for `dac2_array` and `dac2`, every row is met and the five faults are caught | 788 s (spec 330 s, faults 457 s), 51 min of processor time |
+| `.ci/run` on a clean clone of 5618ac6, with VCMI ideal in the `settle` deck, under `taskset` on two cores with an empty HOME | exit 0: `make test` 741 passed and 3 expected failures, the `dac2` run SIGNOFF PASS, the `dac1_rc` run PASS, and the `dac1` and primitives runs OPEN with only the rows of `signoff/pending` open | 4305 s (71.8 min), 134 min of processor time |
+| `signoff run signoff/dac2.toml`, within that run | SIGNOFF PASS, with the figures of Results but `ph1_excursion_fc` 0.266 fC to 0.355 fC and `vtop_min_v` 0.252 V to 0.320 V | 1827 s (spec 1313 s, faults 513 s) |
+| `signoff run signoff/dac2.toml -j 6`, with VCMI through 16 Ω in the `settle` deck | SIGNOFF PASS: drc, lvs and pex pass for `dac2_array` and `dac2`, every row is met with the figures of Results, and the seven faults are caught with the figures of Planted faults | 1187 s (spec 636 s, faults 549 s) |
+| `signoff sim signoff/dac2.toml settle` at every corner with `--at rcmi=1m,5,10,15,20,30,100`, and at tt, ff_cold and ff_hot with `--at rcmi=16,17,18` | the VCMI row of Limits of use | 332 s on three cores, the second not timed |
+| `signoff run signoff/dac2.toml` on eight cores, with VCMI ideal in the `settle` deck | SIGNOFF PASS: drc, lvs and pex pass for `dac2_array` and `dac2`, every row is met and the five faults are caught | 788 s (spec 330 s, faults 457 s), 51 min of processor time |
 | `signoff run signoff/dac2.toml` on eight cores, on the drawing with DAC1's top-plate switches | FAIL on `settling` at ff_cold and ff_hot; drc, lvs and pex pass for both cells, every other row is met and the five faults are caught | 835 s, 54 min of processor time |
 
 On two cores the `dac2` run takes about 30 minutes, most of it in the 35 `units` runs on the netlist with wire resistance (about 45 s each on eight cores, against 8 s in one trial run at tt with capacitance only). With it `.ci/run` takes longer than the 60 minutes of CI on two cores of the development machine. The CI host ran the last landing before DAC2 in 749 s, against 2506 s for the same `.ci/run` on two cores here, so it is expected to end well within its 60 minutes, but that was not measured.
