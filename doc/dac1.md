@@ -401,6 +401,7 @@ These runs were made on the layout described here.
 
 | Command | Result | Duration |
 |---|---|---|
+| `.ci/run` on a clean clone of e112bd5, with VCMI through 16 Ω in the `settle` deck, on all eight cores with an empty HOME | exit 0: `make check-dwa` 1986 checks passed, `make check-layout` 10 arrays and `make check-centroid` 33 cells passed, `make test` 748 passed and 4 expected failures, the `dac1` and primitives runs OPEN with only the rows of `signoff/pending` open, and the `dac1_rc` and `dac2` runs PASS; every row and fault figure of `dac1` and `dac1_rc` equal to the two runs below | 2236 s; `dac1` 990 s, `dac1_rc` 127 s |
 | `signoff run signoff/dac1.toml -j 6`, with VCMI through 16 Ω in the `settle` deck | OPEN: drc, lvs and pex pass for `dac1_array` and `dac1`, the area goal passes, every row but the INL rows is met with the figures of Results, and the 17 planted faults are caught with the figures given in this datasheet | 1055 s, of which spec 560 s and faults 495 s |
 | `signoff run signoff/dac1_rc.toml -j 6`, the same | PASS: drc, lvs and pex pass for `dac1` with wire resistance, and `settling_rc` is met at every corner | 123 s |
 | `signoff sim signoff/dac1.toml settle` and the same on `signoff/dac1_rc.toml`, at every corner with `--at rcmi=1m,5,10,15,20,30,100` | the VCMI row of Limits of use | 401 s on one core and 887 s on four |

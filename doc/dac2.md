@@ -27,7 +27,7 @@ You build both cells with `make gds`, which calls `mbale.blocks.dac2.dac2_array`
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dac2.toml` on the layout described here, with the `settle` deck driving VCMI through 16 Ω (see Sign-off). The rows are judged on the netlist that Magic extracts from `dac2` with wire resistance (`parasitics = "rc"`). The mismatch column is the worst of 30 fixed-seed samples at tt.
+Every figure below comes from `signoff run signoff/dac2.toml -j 6` on the layout described here, with the `settle` deck driving VCMI through 16 Ω (see Sign-off). The same run within the CI run of e112bd5 read the same settling figures, unit ratios of 0.0038 % to 0.0077 % at the corners and 0.0337 % at worst in the samples, and level errors within 0.0001 unit of these. Magic had named the pieces of VCMI's wire network differently in that extraction, in a netlist of the same connections, so these spreads come from the solver's node order and not from the drawing. The rows are judged on the netlist that Magic extracts from `dac2` with wire resistance (`parasitics = "rc"`). The mismatch column is the worst of 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | 30 samples, worst |
 |---|---|---|---|---|---|---|---|
@@ -144,6 +144,7 @@ DAC1's own rows on code linearity, VTOP's lowest point and each unit's coupling 
 |---|---|---|
 | `.ci/run` on a clean clone of 5618ac6, with VCMI ideal in the `settle` deck, under `taskset` on two cores with an empty HOME | exit 0: `make test` 741 passed and 3 expected failures, the `dac2` run SIGNOFF PASS, the `dac1_rc` run PASS, and the `dac1` and primitives runs OPEN with only the rows of `signoff/pending` open | 4305 s (71.8 min), 134 min of processor time |
 | `signoff run signoff/dac2.toml`, within that run | SIGNOFF PASS, with the figures of Results but `ph1_excursion_fc` 0.266 fC to 0.355 fC and `vtop_min_v` 0.252 V to 0.320 V | 1827 s (spec 1313 s, faults 513 s) |
+| `.ci/run` on a clean clone of e112bd5, with VCMI through 16 Ω in the `settle` deck, on all eight cores with an empty HOME | exit 0: `make test` 748 passed and 4 expected failures, the `dac2` run SIGNOFF PASS with the seven faults caught at the figures of Planted faults, the `dac1_rc` run PASS, and the `dac1` and primitives runs OPEN with only the rows of `signoff/pending` open | 2236 s; `dac2` 1053 s (spec 457 s, faults 596 s) |
 | `signoff run signoff/dac2.toml -j 6`, with VCMI through 16 Ω in the `settle` deck | SIGNOFF PASS: drc, lvs and pex pass for `dac2_array` and `dac2`, every row is met with the figures of Results, and the seven faults are caught with the figures of Planted faults | 1187 s (spec 636 s, faults 549 s) |
 | `signoff sim signoff/dac2.toml settle` at every corner with `--at rcmi=1m,5,10,15,20,30,100`, and at tt, ff_cold and ff_hot with `--at rcmi=16,17,18` | the VCMI row of Limits of use | 332 s on three cores, the second not timed |
 | `signoff run signoff/dac2.toml` on eight cores, with VCMI ideal in the `settle` deck | SIGNOFF PASS: drc, lvs and pex pass for `dac2_array` and `dac2`, every row is met and the five faults are caught | 788 s (spec 330 s, faults 457 s), 51 min of processor time |
