@@ -208,8 +208,8 @@ def test_vtop_dip_when_the_plates_return(tmp_path):
     assert run.figures["vtop_min_v"] == pytest.approx(0.4 - vtop_dip_v(top), rel=0.01)
 
 
-# VCMI's source resistance lies in the reset path, so it deepens the dip. A slow reset path keeps the dip set by the
-# divider rather than by which ideal switch closes first.
+# VCMI's source resistance lies in the reset path, so it deepens the dip. 10 pF units slow the dip's decay against the
+# bench's grid.
 @pytest.mark.parametrize("vcmi_ohms", [0.001, 300.0])
 def test_vtop_dip_follows_the_vcmi_resistance(tmp_path, vcmi_ohms):
     top = 155.0

@@ -6,10 +6,8 @@ each with one edit, for the hand checks and the planted timing faults of the DAC
     signoff sim signoff/dac1.toml settle --corner tt,ff_hot --at rcmi=1m
     python3 doc/figures/settle_variants.py build/signoff/dac1.sim.settle/spec/settle/ff_hot_rcmi_1m build/variants
 
-VCMI is then ideal, as for the datasheet's variants.
-
-and it prints the period charge, step_fc, ph1_excursion_fc, settle_ns and vtop_min_v of every variant. The tool's start-up file, which sets
-ngbehavior=hsa, is copied from the run's spice folder.
+and it prints the period charge, step_fc, ph1_excursion_fc, settle_ns and vtop_min_v of every variant. With rcmi=1m VCMI is ideal,
+as for the datasheet's variants. The tool's start-up file, which sets ngbehavior=hsa, is copied from the run's spice folder.
 """
 
 import re
